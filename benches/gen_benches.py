@@ -1,0 +1,432 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# gen_benches.py : types out the whole-macro benches
+# ---------------------------------------------------------------------------
+"""Writes the rw, march, power, leak and tm decks and their expected read data.
+
+python3 benches/gen_benches.py
+"""
+
+import dataclasses
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "spice"))
+import gen_fiedux  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+BITS = gen_fiedux.BITS
+WORDS = gen_fiedux.WORDS
+FIRST_EDGE_NS = 2.0        # first rising clock edge; the low phase before it precharges
+EDGE_NS = 0.1              # every source edge, 0 to 100%
+SCRAMBLE_NS = 0.15         # inputs change this long after each rising edge
+SETUP_NS = 0.6             # and take the next cycle's value this long before its edge
+LATE_SAMPLE = 0.875        # DOUT is read this far into every cycle, after the falling edge
+DOUT_LOAD = "20f"
+BLOCKS = ["bitcell", "predec", "rowdec", "ctrl", "colrd", "wdrv", "outlat", "array"]
+
+
+@dataclasses.dataclass
+class Op:
+    """One port's work in one cycle: 'R' read, 'W' write, '-' idle. check=False leaves a read uncompared."""
+
+    kind: str = "-"
+    row: int = 0
+    data: int = 0
+    check: bool = True
+
+
+def read(row, data=None, check=True):
+    return Op("R", row, 0 if data is None else data, check and data is not None)
+
+
+def write(row, data):
+    return Op("W", row, data)
+
+
+IDLE = Op()
+
+
+# ---------------------------------------------------------------------------
+# Stimulus
+# ---------------------------------------------------------------------------
+def at(cycle, offset_ns):
+    return "{%d*tck_ns*1n+%.4gn}" % (cycle, FIRST_EDGE_NS + offset_ns)
+
+
+def level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def pin_levels(op, port, scrambled=False):
+    """{pin: bit} of one port for one operation."""
+    enable, write_enable, row, data = op.kind != "-", op.kind == "W", op.row, op.data
+    if scrambled:
+        enable, write_enable, row, data = not enable, not write_enable, WORDS - 1 - row, ~data
+    bits = {f"en{port}": enable, f"we{port}": write_enable}
+    bits |= {f"addr{port}{index}": row >> index & 1 for index in range(4)}
+    bits |= {f"din{port}{index}": data >> index & 1 for index in range(BITS)}
+    return bits
+
+
+def later(time):
+    return time[:-1] + f"+{EDGE_NS}n}}"
+
+
+def pwl(points):
+    """A PWL text from (time, bit) steps, each step taking EDGE_NS."""
+    words = ["0", level(points[0][1])]
+    for (time, bit), (_, before) in zip(points[1:], points):
+        if bit != before:
+            words += [time, level(before), later(time), level(bit)]
+    return "pwl(" + " ".join(words) + ")"
+
+
+def port_steps(port, ops, scramble):
+    """{pin: [(time, bit)]} for one port's EN, WE, ADDR and DIN."""
+    steps = {}
+    for cycle, op in enumerate(ops):
+        for pin, bit in pin_levels(op, port).items():
+            steps.setdefault(pin, []).append((at(cycle, -SETUP_NS) if cycle else "0", bit))
+        if scramble:
+            for pin, bit in pin_levels(op, port, True).items():
+                steps[pin].append((at(cycle, SCRAMBLE_NS), bit))
+    return steps
+
+
+def clock_source(name, cycles, running=True):
+    if not running:
+        return f"v{name} s_{name} 0 0"
+    width = "{tck_ns*0.5n-%gn}" % EDGE_NS
+    return (f"v{name} s_{name} 0 pulse(0 {{vdd}} {FIRST_EDGE_NS - EDGE_NS / 2:.4g}n {EDGE_NS}n {EDGE_NS}n "
+            f"{width} {{tck_ns*1n}})")
+
+
+def sources(ops_a, ops_b, scramble, extra=(), clocks=("a", "b")):
+    """Bench drivers: a PWL or pulse source and a kit buffer for every input pin."""
+    out = ["* drivers, kit buffers on their own supply"]
+    names = []
+    for port in "ab":
+        out.append(clock_source(f"clk{port}", len(ops_a), port in clocks))
+        names.append(f"clk{port}")
+    for port, ops in (("a", ops_a), ("b", ops_b)):
+        for pin, points in port_steps(port, ops, scramble).items():
+            out.append(f"v{pin} s_{pin} 0 {pwl(points)}")
+            names.append(pin)
+    for pin, text in extra:
+        out.append(f"v{pin} s_{pin} 0 {text}")
+        names.append(pin)
+    out += [f"xb{pin} {pin} s_{pin} vdrv 0 sg13g2_buf_1" for pin in names]
+    return out
+
+
+def trim_drivers(codes_a=(0,), codes_b=(0,)):
+    """Ten shared buffers, one for each code bit of each port, drive all 16 columns.
+
+    codes_a and codes_b give the signed code of each cycle, applied while the clock is low."""
+    out = ["* trim code, one buffer a bit for all columns"]
+    for port, codes in (("a", codes_a), ("b", codes_b)):
+        for bit in range(gen_fiedux.TRIM_BITS):
+            steps = [(at(cycle, -SETUP_NS) if cycle else "0", (code & 31) >> bit & 1) for cycle, code in enumerate(codes)]
+            out.append(f"vtrim{port}{bit} s_trim{port}{bit} 0 {pwl(steps)}")
+            out.append(f"xbtrim{port}{bit} trim{port}{bit} s_trim{port}{bit} vdrv 0 sg13g2_buf_1")
+    return out
+
+
+def constant(pin, bit):
+    return [f"v{pin} s_{pin} 0 {level(bit)}", f"xb{pin} {pin} s_{pin} vdrv 0 sg13g2_buf_1"]
+
+
+def word_drivers(name, words):
+    """A bus of buffered PWL sources, one word a cycle."""
+    out = []
+    for bit in range(BITS):
+        steps = [(at(cycle, -SETUP_NS) if cycle else "0", word >> bit & 1) for cycle, word in enumerate(words)]
+        out += [f"v{name}{bit} s_{name}{bit} 0 {pwl(steps)}", f"xb{name}{bit} {name}{bit} s_{name}{bit} vdrv 0 sg13g2_buf_1"]
+    return out
+
+
+def macro_instance(top="fiedux"):
+    pins = []
+    for pin in gen_fiedux.ports():
+        if pin.startswith("tr") and "_" in pin and pin[2] in "ab":
+            port, bit = pin[2], pin.split("_")[1]
+            pins.append(f"trim{port}{bit}")
+        else:
+            pins.append(pin)
+    lines = ["xm"]
+    for start in range(0, len(pins), 12):
+        lines.append("+ " + " ".join(pins[start:start + 12]))
+    lines.append(f"+ {top}")
+    return lines
+
+
+# ---------------------------------------------------------------------------
+# Expected read data
+# ---------------------------------------------------------------------------
+def samples(ops, port):
+    """(measure name, cycle, bit, expected) for every cycle in which DOUT holds known data."""
+    held, found = None, []
+    for cycle, op in enumerate(ops):
+        if op.kind == "R":
+            held = op.data if op.check else None
+        if held is not None:
+            found += [(f"d{port}{bit}_{cycle}", cycle, bit, held >> bit & 1) for bit in range(BITS)]
+    return found
+
+
+def expect_text(ops_a, ops_b, generator_note):
+    lines = [f"# {generator_note}", "# sample expected"]
+    for port, ops in (("a", ops_a), ("b", ops_b)):
+        lines += [f"{name} {value}" for name, _, _, value in samples(ops, port)]
+    return "\n".join(lines) + "\n"
+
+
+def measures(ops_a, ops_b):
+    out = ["* DOUT late in every cycle"]
+    for port, ops in (("a", ops_a), ("b", ops_b)):
+        for name, cycle, bit, _ in samples(ops, port):
+            out.append(f".meas tran {name} find v(dout{port}{bit}) at={at(cycle, 0)[:-1]}+{LATE_SAMPLE}*tck_ns*1n}}")
+    return out
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+def cell_states(pattern=lambda row, column: (row + column) & 1):
+    """Every cell starts in a known state, so that no cell sits at its metastable point."""
+    out = ["* cell start states"]
+    for row in range(WORDS):
+        for column in range(BITS):
+            high = pattern(row, column)
+            out.append(f".ic v(xm.xarray.xcell_row{row}_col{column}.q)={'{vdd}' if high else 0} "
+                       f"v(xm.xarray.xcell_row{row}_col{column}.qb)={0 if high else '{vdd}'}")
+    return out
+
+
+def deck(title, body, stop, tck_ns=4.0, saves=(), top_file="fiedux"):
+    includes = [f".include ../spice/{name}.spice" for name in BLOCKS] + [f".include ../spice/{top_file}.spice"]
+    head = [
+        title,
+        "* ---------------------------------------------------------------------------",
+        f"* {title[2:].split(':')[0]}.sp : generated by benches/gen_benches.py",
+        "* ---------------------------------------------------------------------------",
+        "",
+        f".param tck_ns={tck_ns}",
+        *includes,
+        "",
+        "* supplies, each measured on its own",
+        "vvdd vdd 0 {vdd}",
+        "vvddarray vddarray 0 {vdd}",
+        "vvdrv vdrv 0 {vdd}",
+        "vvss vss 0 0",
+        "",
+    ]
+    probed = [probe for line in body if line.startswith(".meas") for probe in re.findall(r"[vi]\([^()]*\)", line)]
+    tail = [
+        "",
+        ".save " + " ".join(dict.fromkeys([*saves, *probed])),
+        f".tran 10p {stop}",
+        ".end",
+    ]
+    return "\n".join(head + body + tail) + "\n"
+
+
+def dout_loads():
+    return ["* DOUT loads"] + [f"cl{port}{bit} dout{port}{bit} 0 {DOUT_LOAD}" for port in "ab" for bit in range(BITS)]
+
+
+def stop_time(cycles):
+    return "{%d*tck_ns*1n+%gn}" % (cycles, FIRST_EDGE_NS + 0.2)
+
+
+def dout_saves():
+    return [f"v(dout{port}{bit})" for port in "ab" for bit in range(BITS)]
+
+
+def late(cycle):
+    return at(cycle, 0)[:-1] + f"+{LATE_SAMPLE}*tck_ns*1n}}"
+
+
+def function_deck(name, ops_a, ops_b, title, minutes_note=""):
+    body = sources(ops_a, ops_b, True) + [""] + trim_drivers() + constant("tm", 0) + constant("tsel", 0)
+    body += word_drivers("tword", [0])
+    body += [""] + macro_instance() + [""] + dout_loads() + [""] + cell_states() + [""] + measures(ops_a, ops_b)
+    (HERE / f"{name}.sp").write_text(deck(title, body, stop_time(len(ops_a)), saves=dout_saves()))
+    (HERE / f"{name}.expect").write_text(expect_text(ops_a, ops_b, "generated by benches/gen_benches.py"))
+
+
+def power_deck():
+    """Port A writes a checkerboard while port B reads two rows of opposite data in turn."""
+    checker = [0xAAAA, 0x5555]
+    ops_a = [write(row, checker[row & 1]) for row in range(6)]
+    ops_b = [write(8, checker[0]), write(9, checker[1])] + [read(8 + (cycle & 1), checker[cycle & 1]) for cycle in range(4)]
+    first, last = 2, 6
+    body = sources(ops_a, ops_b, False) + [""] + trim_drivers() + constant("tm", 0) + constant("tsel", 0)
+    body += word_drivers("tword", [0])
+    body += [""] + macro_instance() + [""] + dout_loads() + [""] + cell_states() + [""]
+    window = f"from={at(first, 0)} to={at(last, 0)}"
+    body += [
+        "* energy over whole cycles in steady state",
+        f".meas tran charge_vdd integ i(vvdd) {window}",
+        f".meas tran charge_vddarray integ i(vvddarray) {window}",
+        f".meas tran energy_cycle_pj param='-(charge_vdd+charge_vddarray)*vdd/{last - first}*1e12'",
+        f".meas tran power_mw param='-(charge_vdd+charge_vddarray)*vdd/({last - first}*tck_ns*1n)*1e3'",
+        f".meas tran power_array_mw param='-charge_vddarray*vdd/({last - first}*tck_ns*1n)*1e3'",
+    ]
+    text = deck("* power: port A writes a checkerboard, port B reads", body, stop_time(last),
+                saves=["i(vvdd)", "i(vvddarray)"])
+    (HERE / "power.sp").write_text(text)
+
+
+def leak_deck():
+    """Both clocks low, both ports disabled, precharge on: the array current after settling."""
+    idle = [IDLE]
+    body = sources(idle, idle, False, clocks=()) + [""] + trim_drivers() + constant("tm", 0) + constant("tsel", 0)
+    body += word_drivers("tword", [0])
+    body += [""] + macro_instance() + [""] + dout_loads() + [""] + cell_states() + [""]
+    body += [
+        "* settled idle current",
+        ".meas tran current_vddarray avg i(vvddarray) from=15n to=20n",
+        ".meas tran current_vdd avg i(vvdd) from=15n to=20n",
+        f".meas tran leak_per_bit_na param='-current_vddarray/{WORDS * BITS}*1e9'",
+        ".meas tran leak_periphery_na param='-current_vdd*1e9'",
+    ]
+    (HERE / "leak.sp").write_text(deck("* leak: array leakage with the periphery idle", body, "20n",
+                                       saves=["i(vvdd)", "i(vvddarray)"]))
+
+
+def tm_deck():
+    """Test mode: CLKA stays low, port A's amplifiers fire on CLKB, wordlines and writes stay off."""
+    cycles = 6
+    disabled = [IDLE] * 2 + [write(5, 0xFFFF ^ 0x5A3C)] * (cycles - 2)
+    codes = [15, 15, 15, -16, -16, -16]
+    selected = [0, 0, 0, 0, 1, 1]
+    word = 0x5A3C
+    body = sources(disabled, disabled, False, clocks=("b",)) + [""] + trim_drivers(codes, codes)
+    body += constant("tm", 1)
+    body += [f"vtsel s_tsel 0 {pwl([(at(cycle, -SETUP_NS) if cycle else '0', bit) for cycle, bit in enumerate(selected)])}",
+             "xbtsel tsel s_tsel vdrv 0 sg13g2_buf_1"]
+    body += word_drivers("tword", [word])
+    body += [""] + macro_instance() + [""] + dout_loads() + [""] + cell_states() + [""]
+    checks = []
+    for cycle in range(1, cycles):
+        decision = 1 if codes[cycle] < 0 else 0
+        for bit in range(BITS):
+            checks.append((f"qa{bit}_{cycle}", f"find v(qa{bit}) at={late(cycle)}", decision))
+            checks.append((f"qb{bit}_{cycle}", f"find v(qb{bit}) at={late(cycle)}", decision))
+            checks.append((f"da{bit}_{cycle}", f"find v(douta{bit}) at={late(cycle)}", decision))
+            shown = word >> bit & 1 if selected[cycle] else decision
+            checks.append((f"db{bit}_{cycle}", f"find v(doutb{bit}) at={late(cycle)}", shown))
+    span = f"from={at(0, 0)} to={at(cycles, 0)}"
+    for port in "ab":
+        for row in range(WORDS):
+            checks.append((f"wlmax{port}{row}", f"max v(xm.wl{port}{row}) {span}", 0))
+    for column in range(BITS):
+        for line in (f"bla{column}", f"blba{column}", f"blb{column}", f"blbb{column}"):
+            checks.append((f"min{line}", f"min v(xm.{line}) {span}", 1))
+        stored = (5 + column) & 1
+        checks.append((f"cell5_{column}", f"find v(xm.xarray.xcell_row5_col{column}.q) at={at(cycles, 0)}", stored))
+    body += ["* decisions, selector, gating"] + [f".meas tran {name} {text}" for name, text, _ in checks]
+    (HERE / "tm.sp").write_text(deck("* tm: test mode gating and output selector, whole macro", body, stop_time(cycles),
+                                     saves=dout_saves()))
+    lines = ["# generated by benches/gen_benches.py", "# sample expected"] + [f"{name} {bit}" for name, _, bit in checks]
+    (HERE / "tm.expect").write_text("\n".join(lines) + "\n")
+
+
+def access_deck():
+    """Critical row 15 and column 15: each port reads both polarities while the other port writes
+    opposite data into row 14 of the same column, and both ports read row 15 together."""
+    column, critical, other = BITS - 1, WORDS - 1, WORDS - 2
+    ones, zeros = FULL, 0
+    ops_a = [write(critical, ones), read(other, zeros), read(critical, ones), write(other, zeros),
+             write(critical, zeros), read(critical, zeros), write(other, ones), write(critical, ones),
+             read(critical, ones), write(critical, zeros), read(critical, zeros)]
+    ops_b = [write(other, zeros), read(other, zeros), write(other, zeros), read(critical, ones),
+             write(other, ones), write(other, ones), read(critical, zeros), write(other, zeros),
+             read(critical, ones), write(other, ones), read(critical, zeros)]
+    measured = [("a", 2), ("b", 3), ("a", 5), ("b", 6), ("a", 8), ("b", 8), ("a", 10), ("b", 10)]
+    lines = {"a": (f"bla{column}", f"blba{column}"), "b": (f"blb{column}", f"blbb{column}")}
+    body = sources(ops_a, ops_b, True) + [""] + trim_drivers() + constant("tm", 0) + constant("tsel", 0)
+    body += word_drivers("tword", [0])
+    body += [""] + macro_instance("critpath") + [""] + dout_loads() + [""]
+    body += ["* start states of the cells that are kept"]
+    for row in range(WORDS):
+        for col in range(BITS):
+            if row == critical or col == column:
+                high = (row + col) & 1
+                body.append(f".ic v(xm.xarray.xcell_row{row}_col{col}.q)={'{vdd}' if high else 0} "
+                            f"v(xm.xarray.xcell_row{row}_col{col}.qb)={0 if high else '{vdd}'}")
+    body += ["", "* clock to DOUT, clock to sense enable, split at sense enable"]
+    names = []
+    for port, cycle in measured:
+        ops = ops_a if port == "a" else ops_b
+        bit = ops[cycle].data >> column & 1
+        edge, start = at(cycle, 0), at(cycle, -0.5)
+        true_line, bar_line = lines[port]
+        split = f"v(xm.{true_line})-v(xm.{bar_line})" if bit else f"v(xm.{bar_line})-v(xm.{true_line})"
+        name = f"{port}{cycle}"
+        body += [
+            f".meas tran tacc_{name} trig v(clk{port}) val={{vdd/2}} td={start} rise=1 "
+            f"targ v(dout{port}{column}) val={{vdd/2}} td={edge} {'rise' if bit else 'fall'}=1",
+            f".meas tran tsae_{name} trig v(clk{port}) val={{vdd/2}} td={start} rise=1 "
+            f"targ v(xm.sae{port}) val={{vdd/2}} td={edge} rise=1",
+            f".meas tran split_{name} find par('{split}') when v(xm.sae{port})={{vdd/2}} td={edge} rise=1",
+        ]
+        names.append(name)
+
+    def fold(function, words):
+        return words[0] if len(words) == 1 else f"{function}({words[0]},{fold(function, words[1:])})"
+
+    body += [
+        f".meas tran t_access_ns param='1e9*{fold('max', [f'tacc_{name}' for name in names])}'",
+        f".meas tran t_sae_ns param='1e9*{fold('max', [f'tsae_{name}' for name in names])}'",
+        f".meas tran bl_split_mv param='1e3*{fold('min', [f'split_{name}' for name in names])}'",
+    ]
+    saves = [f"v(dout{port}{column})" for port in "ab"] + [f"v(xm.sae{port})" for port in "ab"]
+    saves += [f"v(xm.{line})" for pair in lines.values() for line in pair]
+    (HERE / "access.sp").write_text(deck("* access: critical row and column, clock to DOUT", body,
+                                         stop_time(len(ops_a)), saves=saves, top_file="critpath"))
+
+
+# ---------------------------------------------------------------------------
+# Patterns
+# ---------------------------------------------------------------------------
+FULL = (1 << BITS) - 1
+D1, D2 = 0x5A3C, 0x0FF0
+
+
+def rw_pattern():
+    a = [write(3, D1), write(5, FULL ^ D2), read(12, FULL ^ D1), read(10, D2), read(5, FULL ^ D2), write(12, D1),
+         read(12, D1), write(3, D2), IDLE, read(3, D2), IDLE, read(0, FULL ^ D1)]
+    b = [write(12, FULL ^ D1), write(10, D2), read(3, D1), read(5, FULL ^ D2), read(5, FULL ^ D2), read(12, check=False),
+         read(12, D1), read(5, FULL ^ D2), read(3, D2), IDLE, write(0, FULL ^ D1), read(10, D2)]
+    return a, b
+
+
+def march_pattern():
+    pattern = [(0x5A5A ^ (row * 0x1111)) & FULL for row in range(WORDS)]
+    a, b = [], []
+    for step in range(WORDS + 1):
+        a.append(write(step, pattern[step]) if step < WORDS else IDLE)
+        b.append(read(step - 1, pattern[step - 1]) if step else IDLE)
+    for step in range(WORDS + 1):
+        b.append(write(step, FULL ^ pattern[step]) if step < WORDS else IDLE)
+        a.append(read(step - 1, FULL ^ pattern[step - 1]) if step else IDLE)
+    return a, b
+
+
+def main():
+    a, b = rw_pattern()
+    function_deck("rw", a, b, "* rw: write then read on both ports, whole macro")
+    a, b = march_pattern()
+    function_deck("march", a, b, "* march: every row written by one port, read by the other")
+    power_deck()
+    leak_deck()
+    tm_deck()
+    access_deck()
+
+
+if __name__ == "__main__":
+    main()

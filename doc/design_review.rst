@@ -1,0 +1,141 @@
+===================
+Fiedux Design Review
+===================
+
+1. Review of the Plan
+=====================
+
+The plan was reviewed before design work by reviewers who had no part in it and read only the
+specification and the plan. Each finding below is a case that they worked through and could show to
+fail. A second reading of the plan found four more cases, listed in section 2. Severity is high where
+the macro would return wrong data or miss a binding row, and medium where a figure or a test would be
+wrong.
+
+The table gives each failing case, the fix in the design, and the bench or run that covers it. A
+bench named here is a [[bench]] of the sign-off configuration unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 1
+     - A NAND output latch on amplifier outputs that rest low drives both outputs high at every
+       falling edge, so a read of 0 after a 1 is lost and the test-mode search reads equal decisions.
+     - High
+     - outlat is a NOR latch set by outp and reset by outn, so it holds while both rest low.
+     - rw at every corner reads DOUT late in each cycle and after idle cycles; access reads both
+       polarities at every corner.
+   * - 2
+     - Low-transparent input latches reopen at the falling edge while the wordline and write drivers
+       turn off, so new address or data written 0.2 ns after the edge reach the old row.
+     - High
+     - Positive-edge registers (dffp) take address, EN, WE and DIN. wle rises one gate after the
+       registered address has settled through the predecoders.
+     - rw at every corner drives the complement address, inverse data, WE and EN 0.15 ns after every
+       rising edge and the next cycle's values 0.6 ns before the next edge.
+   * - 3
+     - A full write swing on one port couples through 3 to 8 fF into the neighbouring read bitline
+       of the other port and takes more than the 100 mV split.
+     - High
+     - Each column runs BLA, BLBA, a VDDARRAY line, BLB, BLBB, and every other column is mirrored, so
+       that neighbours across a column boundary belong to the same port. The array netlist carries
+       the coupling between neighbouring tracks.
+     - access: every read is taken with the other port writing opposite data in the same column
+       (t_access_ns, bl_split_mv). rw cycle 7 writes on A opposite data in the columns that B reads.
+   * - 4
+     - A trim that unbalances saturated tail currents scales with the input pair's overdrive (1.7 to
+       1.8 times from ss to ff), so no step size meets both 3.0 mV at ff and 32 mV of range at ss.
+     - High
+     - The trim units unbalance the two tail halves in triode with the gate drive of the input pair.
+     - trimdac at every corner; trim at tt, ss and ff with 30 mismatch samples.
+   * - 5
+     - The search runs on CLKB while port A's amplifiers fire on CLKA, so port A decides on the
+       previous trial code. EN low or a write stops a port's amplifiers in test mode.
+     - High
+     - Under TM, ctrl A takes CLKB, every amplifier fires each cycle whatever EN and WE are,
+       wordlines and write drivers stay off and precharge is held.
+     - tm at every corner (own row test_mode): CLKA held low, ENA and ENB low, then a write asked.
+       The logic bench part waits for the trim logic (listed as pending).
+   * - 6
+     - Whole-macro transients at 45 to 60 s a cycle do not fit CI in 30 minutes.
+     - High
+     - access runs on a critical-path netlist, the whole-macro benches drive the trim inputs from ten
+       shared buffers, and the march has its own 60-minute limit.
+     - The timed rw run at tt and the timed sign-off run, both recorded in the README.
+   * - 7
+     - A SAR on a two's-complement code reset to 0 tries code -16 first and never finds the sign.
+     - Medium
+     - The search runs in offset binary (code + 16), so the first trial is code 0.
+     - trim runs this search on every sample. The logic bench part waits for the trim logic.
+   * - 8
+     - rw compared B's read of the row that A writes in the same cycle, which is undefined.
+     - Medium
+     - That read is never compared, and the row is read back on both ports in the next cycle.
+     - rw cycles 5 and 6 at every corner.
+   * - 9
+     - A kit multiplexer after the latch adds 0.14 to 0.25 ns to port B only and is outside the model.
+     - Medium
+     - The selector is inside outlat on both ports. Port A's selector input is tied low.
+     - access measures both ports through the selector; tm shows DOUTB taking the trim word. The
+       model row waits for the model (listed as pending).
+   * - 10
+     - A sense enable as late as 1.8 ns leaves 0.2 ns to resolve and latch before reset.
+     - Medium
+     - Sense enable before 1.4 ns at every corner at 250 MHz, and before 1.1 ns at tt for 330 MHz.
+     - access prints t_sae_ns at every corner; rw at 330 MHz (stretch row) at tt.
+   * - 11
+     - Input devices of 0.13 um length give about 8 mV of offset sigma from length mismatch alone.
+     - Medium
+     - Input pair near L = 0.5 um and W x L = 2 um2. The bitline budget is 20 to 35 fF with them.
+     - trim (offset_raw_mv sigma over 30 samples at tt); access (bl_split_mv at ss).
+
+2. Second Reading of the Plan
+=============================
+
+The cases below were found by reading the plan, not by simulation. Each was checked against the
+design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 12
+     - Both ports reading one row halve each port's share of the cell's pull-down current, so a
+       split measured with the other port writing can read about 20% high.
+     - High
+     - The access bench reads the critical row on both ports in the same cycle, in both polarities,
+       and reports the worst access time and the smallest split over all its cases.
+     - access cycles 9 and 11 at every corner (t_access_ns, bl_split_mv).
+   * - 13
+     - A critical-path netlist with one column's periphery loads sense enable and precharge with
+       about 6 fF instead of about 100 fF, so sense enable fires early and access reads fast.
+     - High
+     - The critical-path netlist keeps all 16 columns' periphery (colrd, wdrv, outlat) on sense
+       enable, precharge, write enable and the data clock, with the full-width wire. Only the cells
+       off the critical row and column are left out.
+     - access at every corner; the model bench will share the netlist.
+   * - 14
+     - A trial decision taken at the rising edge that fires the amplifier on that code reads the
+       previous trial, and the search ends several codes off.
+     - High
+     - Not built yet. Each trial takes two CLKB cycles: the code is applied after a falling edge,
+       fired at the next rising edge and its decision taken at the one after. The search length is
+       stated for the tester.
+     - Listed as pending with the trim logic. The trim bench reads each decision after firing.
+   * - 15
+     - The trim logic's clock tree delays its capture of DINB and ADDRB past the 0.1 ns hold, so a
+       reload stores the next word.
+     - Medium
+     - Not built yet. The logic's pin inputs will be constrained from the CLKB pin with a propagated
+       clock, 0.1 ns minimum input delay and the 0.2 ns setup budget.
+     - Listed as pending with the trim logic and its flow.

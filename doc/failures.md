@@ -1,0 +1,86 @@
+# Fiedux Design Failures
+
+Each entry is a failure met while the blocks were designed, with its cause and the fix. Figures are
+from schematic simulations at the corner named, unless an entry says otherwise.
+
+## 1. Devices Written as MOSFET Cards
+
+The kit's sg13_lv_nmos and sg13_lv_pmos are subcircuits around the PSP model, so ngspice stopped with
+"could not find a valid modelname" on lines that began with M. Every device is now an X instance.
+
+## 2. Bitcell Leakage and the 8T Cell
+
+A first 8T cell with a pull-down four times the access device leaked 2.4 nA a cell at ff, 1.32 V,
+85 C. An sg13_lv NMOS of minimum size passes 0.53 nA off there, and neither a narrower nor a longer
+device leaks less (0.2 um long: 1.6 nA, 0.5 um: 5.5 nA), because of the narrow-width and reverse
+short-channel effects. A cell with every NMOS replaced by a series pair (14 devices) met the limit
+at 0.87 nA, but it is not the 8T cell that the specification asks for, and it made a whole-macro
+cycle about twice as slow. The cell was returned to eight devices. Its leakage is listed in section 9.
+
+## 3. Read SNM of the 8T Cell
+
+With a 0.40 um pull-down the read SNM at fs, 1.08 V, 85 C was 43 mV (mean minus 3 sigma of 30
+samples) against 60 mV. A 0.60 um pull-down gives 78 mV, and 0.80 um gives 104 mV. The 0.60 um
+device was kept, because the pull-down's off current grows with its width above 0.3 um.
+
+## 4. Control Timing of the First Cut
+
+The first ctrl put the wordline at 0.72 ns and sense enable at 1.57 ns at tt, from a weak clock
+buffer, single gates on large loads and a six-stage chain of 0.5 um devices. The drivers were
+resized and the chain shortened, giving 0.60 ns and 0.80 ns. Tuning the wordline-enable delay then
+overshot twice: a 0.25 um last stage left 100 ps of margin, and an upsized one let wle rise before
+the old predecoded line fell at ff. Two 0.18 um middle stages give 31 ps at ff.
+
+## 5. Sense-Amplifier Trim, First Cut
+
+Three arrangements of the tail-imbalance trim were tried on the first-cut amplifier.
+
+| Attempt | Arrangement | Result |
+|---|---|---|
+| 1 | Triode halves in series above a common tail | Tail nodes float near vdd minus Vth in reset and the gain collapses. Step +19 mV at tt, -7.9 mV at ss (sign flips), ff did not resolve |
+| 2 | Each tail half to ground | The first stage resolved inverted at every size tried |
+| 3 | Units in parallel with Msw1 and Msw2 above a clocked tail | Step 37 to 42 mV (tt, ss, ff), corner spread 1.14, untrimmed sigma 22 to 31 mV |
+
+In attempt 3 the switches' gates (fn, fp) collapse during the decision, so the units carry a large
+share of the current at the critical moment and the first stage's feedback amplifies both the trim
+and every mismatch in the tail. Unequal trim-bit drivers also kicked the unit gates at sense enable
+and gave 40 mV at code 0, which weight-scaled local inverters and a dummy unit removed. A weak Mc
+(1 um or less) let the cross-gated switches win once the inputs left saturation, so the first stage
+settled the wrong way. Section 7 has the arrangement that followed.
+
+## 6. Trim Bench Window
+
+The first trimdac runs at ss and ff searched a window of +-100 mV and the thresholds clamped at its
+edge, so the range rows seemed met and the mean step was an artefact. The bench now fails when a
+threshold reaches the window's edge.
+
+## 7. Sense-Amplifier Trim, Second Cut
+
+Static tail halves (Mh_p, Mh_n, gates at vdd) now carry the current that the trim unbalances, so the
+unbalanced conductance no longer collapses when Msw opens. Four attempts led there.
+
+| Attempt | Arrangement | Result |
+|---|---|---|
+| 4 | Halves below Msw | Decisions inverted and the search hit its window. fn and fp settle near 0.55 V, Msw then drops about 0.5 V and the pair falls into triode, so the halves carry about 2 mV |
+| 5 | Halves beside Msw, 1 um tail | Mean step 2.57 mV at tt, but 4.57 mV at ss and 1.27 mV at ff (spread 3.6), because the tail limited the current and the pair sat in triode at the decision |
+| 6 | 8 um tail in triode, 8 um Mc | Spread 1.14, step max 3.15 mV at ss |
+| 7 | Weight-scaled trim drivers, 12 um Mc | Spread 1.16, carry -1 to 0 of 3.08 mV at ss, because one multi-finger device a bit did not scale like single units |
+
+The kept design uses 62 single 0.15/0.13 um units and drives every bit with 0.15 um of NMOS per unit.
+Bit 1 had been driven like bit 0, which made odd and even steps differ by about 18%. trimdac then
+meets its rows at all five corners (section 5 of the datasheet).
+
+## 8. Whole-Macro Simulation Time
+
+A whole-macro cycle first took about 350 s of one thread. ngspice's default sparse solver spent the
+time on the matrix of this netlist; with KLU the same cycle takes about 36 s (4 ns from 2 ns to
+6.5 ns: 694 time points, 86 s of transient after a 74 s operating point). KLU is now set in the
+sign-off configuration's options.
+
+## 9. Unpowered Periphery in the Whole Macro
+
+The first whole-macro runs returned 0.24 V on every DOUT, and I(VDD) was exactly zero. ngspice's
+parameter substitution had turned the fiedux port vdd, which stood last in a port list of about 290
+pins, into a node literally named {vdd}, because the corner's parameter has the same name. A
+subcircuit with 100 ports ahead of vdd showed the same. The supplies are now the first three ports
+of fiedux and critpath.
