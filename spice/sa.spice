@@ -65,14 +65,23 @@ Xc2     fn   fp    vdd  vdd sg13_lv_pmos w=12u   l=0.13u ng=6
 * the current, and the step spread from ss to ff grew to 3.6.
 Xtail1  tl   sae   vss  vss sg13_lv_nmos w=8u    l=0.13u ng=4
 
+* sp and sn float in reset, and a trim code that changes there couples
+* through the unit gates: a change from +15 to -16 left them 76 mV apart at
+* sense enable, and port A then decided on the old code. Shorting them while
+* sae is low leaves 0.4 mV.
+Xeq     sp   sae   sn   vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
+
 * ---------------------------------------------------------------------------
 * Tail halves and trim units
 * ---------------------------------------------------------------------------
 * Static halves in triode carry the pair current once Msw1/Msw2 close, so
 * the unbalanced conductance never collapses. They use the units' 0.15u
 * finger, length and gate drive, so the step follows a ratio of like devices.
-Xhp     sp   vdd   tl   vss sg13_lv_nmos w=7.5u  l=0.13u ng=50
-Xhn     sn   vdd   tl   vss sg13_lv_nmos w=7.5u  l=0.13u ng=50
+* With the sp-sn short in reset the step fell by 7 % (ff range +31.5 mV),
+* because sp and sn no longer start apart by the trim; 47 fingers, not 50,
+* give it back.
+Xhp     sp   vdd   tl   vss sg13_lv_nmos w=7.05u l=0.13u ng=47
+Xhn     sn   vdd   tl   vss sg13_lv_nmos w=7.05u l=0.13u ng=47
 
 * Side p carries 32 - u units and side n carries u, where u = code + 16,
 * so each code step moves two units. The fixed unit on side p and the dummy

@@ -68,7 +68,7 @@ unbalanced conductance no longer collapses when Msw opens. Four attempts led the
 
 The kept design uses 62 single 0.15/0.13 um units and drives every bit with 0.15 um of NMOS per unit.
 Bit 1 had been driven like bit 0, which made odd and even steps differ by about 18%. trimdac then
-meets its rows at all five corners (section 5 of the datasheet).
+meets its rows at all five corners (the trimdac figures in the README's results table).
 
 ## 8. Whole-Macro Simulation Time
 
@@ -84,3 +84,54 @@ parameter substitution had turned the fiedux port vdd, which stood last in a por
 pins, into a node literally named {vdd}, because the corner's parameter has the same name. A
 subcircuit with 100 ports ahead of vdd showed the same. The supplies are now the first three ports
 of fiedux and critpath.
+
+## 10. Array Leakage of the 8T Cell
+
+The leak bench at ff, 1.32 V, 85 C prints 2.65 nA a bit against the limit of 1.5 nA (`signoff sim
+signoff/fiedux.toml leak --corner ff`, schematic, mean I(VDDARRAY) / 256 from 190 to 200 ns after
+a start from initial conditions; 2.56 nA from 40 to 50 ns). Three cells were tried, and a fourth
+size was checked on one cell with its four bitlines held at 1.32 V and both wordlines low (an
+ngspice transient of 50 ns at ff, 85 C, the current averaged over the last 10 ns; not a sign-off
+bench).
+
+| Attempt | Cell | One cell at ff, 85 C | Result |
+|---|---|---|---|
+| 1 | Pull-down 0.60 um, access 0.15 um, pull-up 0.15/0.40 um (the cell kept) | 2.44 nA | Read SNM 78 mV; leak bench 2.65 nA a bit |
+| 2 | Pull-down 0.40 um | 2.01 nA | Read SNM 43 mV at fs, against 60 mV |
+| 3 | Every NMOS at the minimum 0.15 um | 1.77 nA | Over the limit before any read margin is counted |
+| 4 | Attempt 1 with a 1.0 um pull-up | 2.36 nA | The pull-up is not the cause |
+
+In every attempt the two access devices on the low side each pass 0.53 nA from their precharged
+bitlines, so the access devices and the pull-down alone pass more than 1.5 nA at the minimum size.
+An sg13_lv NMOS leaks no less when narrower or longer (section 2). The limit therefore needs a
+device or a bias that this cell doesn't have (stacked access devices, a lower bitline level at idle,
+or an underdriven wordline), and each of those changes the cell or the idle state that the
+specification names. The row stays open in the pending list with its best figure, 2.65 nA.
+
+## 11. Trimmed Offset and Kickback Through the Bitline Source
+
+The trim bench at ff (8 mismatch samples, `signoff sim signoff/fiedux.toml trim --corner ff
+--samples 8`, schematic) printed trimmed offsets from -4.58 to +3.33 mV; sample 1 of port B is
+-4.58 mV against the limit of -4 mV. The search holds both bitlines at precharge with the equalizer
+on, while the threshold is measured with each bitline fed through 1 kOhm and 25 fF. In sample 1 the
+same amplifier at the found code (+2) reads -4.57 mV through 1 kOhm and -2.08 mV with the bitlines
+driven directly, with the precharge released or held alike (a copy of that run with the threshold
+bisected three ways; not a sign-off bench). The residual of the search is therefore one step or
+less, as planned, and the rest is the input pair's kickback: as fn and fp part, their swing couples
+through the pair's gate-drain capacitance into bitlines that have a source impedance in a read and
+none in the search. Its share changes sign from sample to sample (about +-2.5 mV at ff).
+
+This is attempt 1 of the trimmed-offset row: the row stays in the pending list with its figure.
+Next to try: less differential kickback (a smaller drain swing under the input pair, or isolating
+devices), or a search that sees the same source impedance as a read.
+
+## 12. Trim Code Changed in Reset
+
+The tm bench at tt (`signoff sim signoff/fiedux.toml tm --corner tt`, schematic) counted 28 wrong
+bits: in the cycle after the code went from +15 to -16, port A's amplifiers in columns 1 to 14 still
+decided as on the old code, while port B and the edge columns were right. In reset the tail nodes sp
+and sn of the amplifier float, held only by the input pair as source followers, and the trim units'
+gates couple into them when the code changes. A one-column transient at tt with the code changed in
+reset left sp 76 mV above sn at sense enable. The search changes the code in every trial, so this
+would also have misled it. A 0.3 um PMOS now shorts sp and sn while sae is low, which leaves 0.4 mV
+in the same transient.
