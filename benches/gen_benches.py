@@ -216,7 +216,7 @@ def latch_states(columns=range(BITS)):
     return ["* latch start states"] + [".ic " + " ".join(states[start:start + 8]) for start in range(0, len(states), 8)]
 
 
-def deck(title, body, stop, tck_ns=4.0, saves=(), top_file="fiedux", step="100p"):
+def deck(title, body, stop, tck_ns=4.0, saves=(), top_file="fiedux", step="100p", whole_macro=True):
     includes = [f".include ../spice/{name}.spice" for name in BLOCKS] + [f".include ../spice/{top_file}.spice"]
     head = [
         title,
@@ -238,10 +238,17 @@ def deck(title, body, stop, tck_ns=4.0, saves=(), top_file="fiedux", step="100p"
     tail = [
         "",
         ".save " + " ".join(dict.fromkeys([*saves, *probed])),
+        *(WHOLE_MACRO_TOLERANCE if whole_macro else []),
         f".tran {step} {stop} uic",
         ".end",
     ]
     return "\n".join(head + body + tail) + "\n"
+
+
+# The whole-macro decks judge bits sampled late in the cycle and currents averaged over whole
+# cycles. At reltol 1e-3 the power bench at tt took 236 s in place of 511 s and printed 1.781 mW in
+# place of 1.775 mW. access, which times edges, keeps the sign-off configuration's 1e-4.
+WHOLE_MACRO_TOLERANCE = ["* tolerance of the whole-macro decks, see gen_benches.py", ".option reltol=1e-3"]
 
 
 def dout_loads():
@@ -401,7 +408,8 @@ def access_deck():
     saves = [f"v(dout{port}{column})" for port in "ab"] + [f"v(xm.sae{port})" for port in "ab"]
     saves += [f"v(xm.{line})" for pair in lines.values() for line in pair]
     (HERE / "access.sp").write_text(deck("* access: critical row and column, clock to DOUT", body,
-                                         stop_time(len(ops_a)), saves=saves, top_file="critpath", step="20p"))
+                                         stop_time(len(ops_a)), saves=saves, top_file="critpath", step="20p",
+                                         whole_macro=False))
 
 
 # ---------------------------------------------------------------------------
