@@ -77,6 +77,12 @@ time on the matrix of this netlist; with KLU the same cycle takes about 36 s (4 
 6.5 ns: 694 time points, 86 s of transient after a 74 s operating point). KLU is now set in the
 sign-off configuration's options.
 
+With eight runs sharing the machine, the march (34 cycles) then took 3,082 s and the power bench
+(6 cycles) 511 s, about 80 s a cycle, so a whole sign-off run would have passed 45 minutes. The
+whole-macro decks (rw, march, tm, power, leak) now set reltol to 1e-3, the simulator's default: the
+power bench at tt then took 236 s and printed 1.781 mW in place of 1.775 mW. access, trim, trimdac
+and snm keep 1e-4.
+
 ## 9. Unpowered Periphery in the Whole Macro
 
 The first whole-macro runs returned 0.24 V on every DOUT, and I(VDD) was exactly zero. ngspice's
@@ -108,22 +114,38 @@ device or a bias that this cell doesn't have (stacked access devices, a lower bi
 or an underdriven wordline), and each of those changes the cell or the idle state that the
 specification names. The row stays open in the pending list with its best figure, 2.65 nA.
 
-## 11. Trimmed Offset and Kickback Through the Bitline Source
+## 11. Trimmed Offset, Attempt 1
 
-The trim bench at ff (8 mismatch samples, `signoff sim signoff/fiedux.toml trim --corner ff
---samples 8`, schematic) printed trimmed offsets from -4.58 to +3.33 mV; sample 1 of port B is
--4.58 mV against the limit of -4 mV. The search holds both bitlines at precharge with the equalizer
-on, while the threshold is measured with each bitline fed through 1 kOhm and 25 fF. In sample 1 the
-same amplifier at the found code (+2) reads -4.57 mV through 1 kOhm and -2.08 mV with the bitlines
-driven directly, with the precharge released or held alike (a copy of that run with the threshold
-bisected three ways; not a sign-off bench). The residual of the search is therefore one step or
-less, as planned, and the rest is the input pair's kickback: as fn and fp part, their swing couples
-through the pair's gate-drain capacitance into bitlines that have a source impedance in a read and
-none in the search. Its share changes sign from sample to sample (about +-2.5 mV at ff).
+The trim bench with 30 mismatch samples on the current amplifier (`signoff sim
+signoff/fiedux.toml trim --corner C`, schematic) prints these figures against +-4 mV:
 
-This is attempt 1 of the trimmed-offset row: the row stays in the pending list with its figure.
-Next to try: less differential kickback (a smaller drain swing under the input pair, or isolating
-devices), or a search that sees the same source impedance as a read.
+| Corner | Raw sigma, port A | Raw sigma, port B | Worst trimmed | Values outside +-4 mV |
+|---|---|---|---|---|
+| tt | 10.1 mV | 12.7 mV | -4.87 mV | 5 of 60 |
+| ss | 6.9 mV | 8.1 mV | -5.97 mV | 7 of 60 |
+| ff | 15.1 mV | 19.4 mV | -9.56 mV | 11 of 60 |
+
+Two causes were found.
+
+1. The raw offset passes the trim range in some samples: -43.9 mV on port B in sample 6 at ff,
+   where code +15 reaches +36.1 mV only. Runs at tt with mismatch on one group of devices at a time
+   (the kit's mm_ok switch on every other device, threshold bisected with the bitlines driven
+   directly, eight seeds, a scratch deck; not a sign-off bench) give these sigmas: Mc1/Mc2 14.6 mV,
+   input pair 6.3 mV, tail halves and trim units 2.4 mV, Msw1/Msw2 1.1 mV, second stage 0.8 mV, all
+   devices 15.2 mV. The 0.13 um Mc devices carry the kit's length mismatch, which does not shrink
+   with area.
+2. The search holds both bitlines at precharge with the equalizer on, while the threshold is
+   measured with each bitline fed through 1 kOhm and 25 fF. In sample 1 at ff (before the sp-sn
+   short of section 12), port B at its found code read -4.57 mV through 1 kOhm and -2.08 mV with
+   the bitlines driven directly, with the precharge released or held alike. The residual of the
+   search is one step or less, as planned; the rest is kickback: as fn and fp part, their swing
+   couples through the input pair's gate-drain capacitance into bitlines that have a source
+   impedance in a read and none in the search. It changes sign from sample to sample, up to about
+   3 mV. Where the offset comes from Mc rather than the pair, the pair's drains part at the
+   threshold, so the first cause feeds the second.
+
+The row stays in the pending list with these figures. The next attempt lengthens Mc1/Mc2 so that
+the input pair sets the offset.
 
 ## 12. Trim Code Changed in Reset
 
