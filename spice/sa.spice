@@ -56,9 +56,11 @@ Xr2     fp   sae   vdd  vdd sg13_lv_pmos w=0.5u  l=0.13u ng=1
 * Mc1/Mc2 set the level where fn and fp pause while the second stage
 * decides, and with it the pair current that the tail halves carry. At 6u
 * the ss threshold at code 0 moved by 25 mV, and at 8u a 1 mV input at ss
-* took 0.9 ns to resolve.
-Xc1     fp   fn    vdd  vdd sg13_lv_pmos w=12u   l=0.13u ng=6
-Xc2     fn   fp    vdd  vdd sg13_lv_pmos w=12u   l=0.13u ng=6
+* took 0.9 ns to resolve. At 0.13u long they set 14.6 mV of the 15.2 mV
+* offset sigma at tt through the kit's length mismatch; 0.2u long, with the
+* width scaled to keep the strength, gives about 8 mV from Mc.
+Xc1     fp   fn    vdd  vdd sg13_lv_pmos w=18u   l=0.2u  ng=9
+Xc2     fn   fp    vdd  vdd sg13_lv_pmos w=18u   l=0.2u  ng=9
 
 * The tail runs in triode so that the input pair sets the current and
 * the tail halves see the pair's own gate drive. At 1 um the tail limited
@@ -78,10 +80,11 @@ Xeq     sp   sae   sn   vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
 * the unbalanced conductance never collapses. They use the units' 0.15u
 * finger, length and gate drive, so the step follows a ratio of like devices.
 * With the sp-sn short in reset the step fell by 7 % (ff range +31.5 mV),
-* because sp and sn no longer start apart by the trim; 47 fingers, not 50,
-* give it back.
-Xhp     sp   vdd   tl   vss sg13_lv_nmos w=7.05u l=0.13u ng=47
-Xhn     sn   vdd   tl   vss sg13_lv_nmos w=7.05u l=0.13u ng=47
+* because sp and sn no longer start apart by the trim, and the longer Mc
+* took another 7 % (fs range +29.7 mV); 42 fingers, not 50, give it back
+* (fs +34.2 mV, ss largest step 2.78 mV).
+Xhp     sp   vdd   tl   vss sg13_lv_nmos w=6.3u  l=0.13u ng=42
+Xhn     sn   vdd   tl   vss sg13_lv_nmos w=6.3u  l=0.13u ng=42
 
 * Side p carries 32 - u units and side n carries u, where u = code + 16,
 * so each code step moves two units. The fixed unit on side p and the dummy

@@ -144,8 +144,14 @@ Two causes were found.
    3 mV. Where the offset comes from Mc rather than the pair, the pair's drains part at the
    threshold, so the first cause feeds the second.
 
-The row stays in the pending list with these figures. The next attempt lengthens Mc1/Mc2 so that
-the input pair sets the offset.
+Attempt 2 lengthened Mc1/Mc2 from 12/0.13 um to 18/0.2 um (a scratch sweep with eight seeds gave
+about 8 mV from Mc at 0.2 um and 6.6 mV at 24/0.26 um), and the tail halves went from 47 to 42
+fingers to give back the step that the longer Mc took. With 47 fingers, the trim bench at tt then
+printed a raw sigma of 8.8 mV (port A) and 10.5 mV (port B), and trimmed offsets from -6.56 to
++4.06 mV with 3 of 60 outside. Mc still sets about as much offset as the pair, and the kickback share
+remains. The sign-off run named in the README has the figures of the kept design. The row stays in
+the pending list. Next to try: Mc weaker against the pair, and a search that sees the bitline source
+of a read, or less kickback at the pair's drains.
 
 ## 12. Trim Code Changed in Reset
 
