@@ -5,7 +5,8 @@ devices for 1.08 to 1.32 V and -40 to 85 C, and runs at 250 MHz on both ports at
 columns are read by a double-tail sense amplifier with cross-coupled PMOS control transistors (Mc1,
 Mc2), NMOS switches under the input pair (Msw1, Msw2) and a 5-bit signed tail-imbalance offset trim.
 A production test mode finds each amplifier's trim code by binary search with the bitlines held at
-precharge. The circuit is hand-written ngspice SPICE, one block a file in `spice/`.
+precharge. Each block is a hand-written SPICE subcircuit, one a file in `spice/`; the array, the
+whole macro and the critical-path netlist are typed out by the scripts beside them.
 
 ## 1. Block Diagram
 
@@ -33,10 +34,36 @@ the benches drive the trim inputs from kit buffers.
 
 ## 2. Results
 
-Every figure below is from the schematic (no block is drawn yet) and was printed by the sign-off run
-named under the table. A row marked pending is listed, with its reason, in `signoff/pending`.
+Every figure below was printed by one run: `.ci/run` (pytest, then `signoff run
+signoff/fiedux.toml`) on a clean clone of the repository at commit f46b655, on 2026-12-25. Every
+figure is from the schematic; no block is drawn or extracted yet. The run ended SIGNOFF OPEN, which
+is not a sign-off: only SIGNOFF PASS is signed off, and OPEN means that every row that missed is
+listed, with its reason, in `signoff/pending`. Worst is the worst corner or sample of the row.
 
-RESULTS_TABLE
+| Row | Limit | Corners | Worst (where) | Status |
+|---|---|---|---|---|
+| function (rw: wrong bits, 250 MHz) | 0 | tt ss ff fs sf | 0 | met |
+| function_all_rows (march: wrong bits) | 0 | tt | 0 | met |
+| read_access (access: clock to DOUT) | 3.5 ns max | tt ss ff fs sf | 2.02 ns (ss); tt 1.32, ff 0.99, fs 1.71, sf 1.58 | met |
+| bl_split (access: split at sense enable) | 100 mV min | ss | 382 mV | met |
+| offset_trimmed (trim: 30 samples, both ports) | +-4 mV | tt ss ff | -7.73 mV (ff); tt -5.53 to +4.87, ss -7.14 to +3.85 | pending |
+| trim_step (trimdac: largest step) | 3.0 mV max | tt ss ff fs sf | 2.78 mV (ss) | met |
+| trim_range_pos (trimdac: code +15) | 32 mV min | tt ss ff fs sf | +34.2 mV (fs) | met |
+| trim_range_neg (trimdac: code -16) | -32 mV max | tt ss ff fs sf | -36.4 mV (fs) | met |
+| read_snm (snm: mean minus 3 sigma, 30 samples) | 60 mV min | fs | 78.4 mV | met |
+| array_leakage (leak: per bit, idle) | 1.5 nA max | ff | 2.65 nA | pending, out of reach with the 8T cell |
+| power (power: A writes, B reads) | 2.5 mW max | tt | 1.91 mW | met |
+| test_mode (tm, the project's own row: wrong bits) | 0 | tt ss ff fs sf | 0 | met |
+| model_agreement | 10 % max | all | not built | pending |
+| logic_bench, flow_slack_slow, flow_slack_fast, flow_violations | | tt | not built | pending |
+| offset_sigma_raw (stretch) | 8 mV max | tt | 8.85 mV (port A) | missed, gates nothing |
+| function_330mhz (stretch) | 0 | tt | 0 | met |
+
+The trimdac mean step runs from 2.28 mV (fs) to 2.67 mV (ss), a spread of 1.17 over the corners.
+The trimmed offset misses because kickback through the bitline source moves the threshold against
+the search, which runs with the bitlines equalized; the leakage misses because two minimum access
+devices and a minimum pull-down already pass 1.77 nA at ff. The design failures, with these causes
+and the attempts made, are in `doc/failures.md`.
 
 ## 3. Use
 
@@ -61,7 +88,11 @@ netlists and decks again, and `make bench BENCH=access CORNER=ss` runs one bench
 
 ## 4. Simulation Time
 
-TIMING_TEXT
+Whole-macro decks run at reltol 1e-3 on one ngspice thread each. In the sign-off run named above,
+with eight runs sharing the machine, rw at tt simulated 12.55 cycles of 4 ns in 404 s and the march
+34.55 cycles in 1,131 s: about 32 s for each simulated cycle of the whole macro. The access bench
+(critical-path netlist, reltol 1e-4, 20 ps step) took 560 to 650 s a corner, and the whole
+`signoff run` took 1,648 s (27.5 minutes) on 8 cores; `.ci/run` took 1,650 s.
 
 ## 5. Contents
 

@@ -149,7 +149,7 @@ about 8 mV from Mc at 0.2 um and 6.6 mV at 24/0.26 um), and the tail halves went
 fingers to give back the step that the longer Mc took. With 47 fingers, the trim bench at tt then
 printed a raw sigma of 8.8 mV (port A) and 10.5 mV (port B), and trimmed offsets from -6.56 to
 +4.06 mV with 3 of 60 outside. Mc still sets about as much offset as the pair, and the kickback share
-remains. The sign-off run named in the README has the figures of the kept design. The row stays in
+remains. With 42 fingers, the sign-off run named in the README printed raw sigmas of 8.85 mV (tt), 6.85 mV (ss) and 11.8 mV (ff) on port A, every raw offset inside the trim range, and trimmed offsets from -5.53 to +4.87 mV at tt, -7.14 to +3.85 mV at ss and -7.73 to +6.12 mV at ff (6, 5 and 7 of 60 outside). The row stays in
 the pending list. Next to try: Mc weaker against the pair, and a search that sees the bitline source
 of a read, or less kickback at the pair's drains.
 
