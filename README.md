@@ -60,10 +60,11 @@ listed, with its reason, in `signoff/pending`. Worst is the worst corner or samp
 | function_330mhz (stretch) | 0 | tt | 0 | met |
 
 The trimdac mean step runs from 2.28 mV (fs) to 2.67 mV (ss), a spread of 1.17 over the corners.
-The trimmed offset misses because kickback through the bitline source moves the threshold against
-the search, which runs with the bitlines equalized; the leakage misses because two minimum access
+The trimmed offset misses by more than the one step that the search leaves; on the sample examined,
+kickback through the bitline source moved the threshold against the search, which runs with the
+bitlines equalized; the leakage misses because two minimum access
 devices and a minimum pull-down already pass 1.77 nA at ff. The design failures, with these causes
-and the attempts made, are in `doc/failures.md`.
+and the attempts made, are in Fiedux Design Failures (sections 10 and 11), in `doc/`.
 
 ## 3. Use
 
