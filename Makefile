@@ -5,9 +5,6 @@ CONFIG  := signoff/fiedux.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
-GENERATED := spice/array.spice spice/fiedux.spice \
-             benches/rw.sp benches/march.sp benches/power.sp benches/leak.sp benches/tm.sp
-
 .PHONY: all netlists sim bench test pytest signoff corners clean
 
 all: netlists

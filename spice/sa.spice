@@ -58,7 +58,7 @@ Xr2     fp   sae   vdd  vdd sg13_lv_pmos w=0.5u  l=0.13u ng=1
 * the ss threshold at code 0 moved by 25 mV, and at 8u a 1 mV input at ss
 * took 0.9 ns to resolve. At 0.13u long they set 14.6 mV of the 15.2 mV
 * offset sigma at tt through the kit's length mismatch; 0.2u long, with the
-* width scaled to keep the strength, gives about 8 mV from Mc.
+* width scaled to keep the strength, gives about 8 mV from Mc (eight seeds).
 Xc1     fp   fn    vdd  vdd sg13_lv_pmos w=18u   l=0.2u  ng=9
 Xc2     fn   fp    vdd  vdd sg13_lv_pmos w=18u   l=0.2u  ng=9
 

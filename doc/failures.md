@@ -114,10 +114,11 @@ device or a bias that this cell doesn't have (stacked access devices, a lower bi
 or an underdriven wordline), and each of those changes the cell or the idle state that the
 specification names. The row stays open in the pending list with its best figure, 2.65 nA.
 
-## 11. Trimmed Offset, Attempt 1
+## 11. Trimmed Offset
 
-The trim bench with 30 mismatch samples on the current amplifier (`signoff sim
-signoff/fiedux.toml trim --corner C`, schematic) prints these figures against +-4 mV:
+Attempt 1 is the amplifier with the sp-sn short of section 12, 12/0.13 um Mc and 47-finger tail
+halves. The trim bench with 30 mismatch samples (`signoff sim signoff/fiedux.toml trim --corner C`,
+schematic) printed these figures against +-4 mV:
 
 | Corner | Raw sigma, port A | Raw sigma, port B | Worst trimmed | Values outside +-4 mV |
 |---|---|---|---|---|
@@ -149,8 +150,10 @@ about 8 mV from Mc at 0.2 um and 6.6 mV at 24/0.26 um), and the tail halves went
 fingers to give back the step that the longer Mc took. With 47 fingers, the trim bench at tt then
 printed a raw sigma of 8.8 mV (port A) and 10.5 mV (port B), and trimmed offsets from -6.56 to
 +4.06 mV with 3 of 60 outside. Mc still sets about as much offset as the pair, and the kickback share
-remains. With 42 fingers, the sign-off run named in the README printed raw sigmas of 8.85 mV (tt), 6.85 mV (ss) and 11.8 mV (ff) on port A, every raw offset inside the trim range, and trimmed offsets from -5.53 to +4.87 mV at tt, -7.14 to +3.85 mV at ss and -7.73 to +6.12 mV at ff (6, 5 and 7 of 60 outside). The row stays in
-the pending list. Next to try: Mc weaker against the pair, and a search that sees the bitline source
+remains. With 42 fingers, the sign-off run named in the README printed raw sigmas of 8.85 mV (tt),
+6.85 mV (ss) and 11.8 mV (ff) on port A, every raw offset inside the trim range, and trimmed offsets
+from -5.53 to +4.87 mV at tt, -7.14 to +3.85 mV at ss and -7.73 to +6.12 mV at ff (6, 5 and 7 of 60
+outside). The row stays in the pending list. Next to try: Mc weaker against the pair, and a search that sees the bitline source
 of a read, or less kickback at the pair's drains.
 
 ## 12. Trim Code Changed in Reset
@@ -163,3 +166,9 @@ gates couple into them when the code changes. A one-column transient at tt with 
 reset left sp 76 mV above sn at sense enable. The search changes the code in every trial, so this
 would also have misled it. A 0.3 um PMOS now shorts sp and sn while sae is low, which leaves 0.4 mV
 in the same transient.
+
+The short cost trim range: trimdac at ff then printed +31.5 mV at code +15, against 32 mV, because
+sp and sn no longer started apart by the trim. A gate that released the short 100 ps before sae
+(a one-column scratch deck at ff) gave the same loss, so it is not the overlap with sense enable.
+The tail halves went from 50 to 47 fingers, and later to 42 with the longer Mc of section 11;
+trimdac then met its rows at all five corners (ff +35.8 mV, ss largest step 2.78 mV).
