@@ -35,7 +35,7 @@ the benches drive the trim inputs from kit buffers.
 ## 2. Results
 
 Every figure below was printed by one run: `.ci/run` (pytest, then `signoff run
-signoff/fiedux.toml`) on a clean clone of the repository at commit f46b655, on 2026-12-25. Every
+signoff/fiedux.toml`) on a clean clone of the repository at commit 0c1e6a2, on 2026-12-25. Every
 figure is from the schematic; no block is drawn or extracted yet. The run ended SIGNOFF OPEN, which
 is not a sign-off: only SIGNOFF PASS is signed off, and OPEN means that every row that missed is
 listed, with its reason, in `signoff/pending`. Worst is the worst corner or sample of the row.
@@ -90,10 +90,12 @@ netlists and decks again, and `make bench BENCH=access CORNER=ss` runs one bench
 ## 4. Simulation Time
 
 Whole-macro decks run at reltol 1e-3 on one ngspice thread each. In the sign-off run named above,
-with eight runs sharing the machine, rw at tt simulated 12.55 cycles of 4 ns in 404 s and the march
-34.55 cycles in 1,131 s: about 32 s for each simulated cycle of the whole macro. The access bench
-(critical-path netlist, reltol 1e-4, 20 ps step) took 560 to 650 s a corner, and the whole
-`signoff run` took 1,648 s (27.5 minutes) on 8 cores; `.ci/run` took 1,650 s.
+with eight runs sharing the machine, rw at tt simulated 12.55 cycles of 4 ns in 468 s and the march
+34.55 cycles in 1,422 s: 37 to 41 s for each simulated cycle of the whole macro. The access bench
+(critical-path netlist, reltol 1e-4, 20 ps step) took 656 to 841 s a corner. The whole `signoff run`
+took 2,044 s (34 minutes) on 8 cores, and `.ci/run` 2,046 s. An earlier run of the same circuits and
+benches (commit f46b655) printed the same figures in 1,648 s, with rw at tt in 404 s and the march in
+1,131 s; the difference is the machine's load, not the work.
 
 ## 5. Contents
 
