@@ -95,7 +95,7 @@ with eight runs sharing the machine, rw at tt simulated 12.55 cycles of 4 ns in 
 (critical-path netlist, reltol 1e-4, 20 ps step) took 656 to 841 s a corner. The whole `signoff run`
 took 2,044 s (34 minutes) on 8 cores, and `.ci/run` 2,046 s. An earlier run of the same circuits and
 benches (commit f46b655) printed the same figures in 1,648 s, with rw at tt in 404 s and the march in
-1,131 s; the difference is the machine's load, not the work.
+1,131 s; no circuit, bench or configuration changed between the two commits.
 
 ## 5. Contents
 
