@@ -122,14 +122,22 @@ def sources(ops_a, ops_b, scramble, extra=(), clocks=("a", "b")):
     return out
 
 
-def trim_drivers(codes_a=(0,), codes_b=(0,)):
+def after_fall(cycle):
+    """SCRAMBLE_NS after the falling clock edge before the rising edge of cycle."""
+    return "{%d*tck_ns*1n-0.5*tck_ns*1n+%.4gn}" % (cycle, FIRST_EDGE_NS + SCRAMBLE_NS)
+
+
+def trim_drivers(codes_a=(0,), codes_b=(0,), search=False):
     """Ten shared buffers, one for each code bit of each port, drive all 16 columns.
 
-    codes_a and codes_b give the signed code of each cycle, applied while the clock is low."""
+    codes_a and codes_b give the signed code of each cycle, applied while the clock is low: SETUP_NS
+    before its edge, or with search, as the test-mode search applies its trial codes, just after the
+    falling edge before it."""
     out = ["* trim code, one buffer a bit for all columns"]
     for port, codes in (("a", codes_a), ("b", codes_b)):
         for bit in range(gen_fiedux.TRIM_BITS):
-            steps = [(at(cycle, -SETUP_NS) if cycle else "0", (code & 31) >> bit & 1) for cycle, code in enumerate(codes)]
+            steps = [((after_fall(cycle) if search else at(cycle, -SETUP_NS)) if cycle else "0", (code & 31) >> bit & 1)
+                     for cycle, code in enumerate(codes)]
             out.append(f"vtrim{port}{bit} s_trim{port}{bit} 0 {pwl(steps)}")
             out.append(f"xbtrim{port}{bit} trim{port}{bit} s_trim{port}{bit} vdrv 0 sg13g2_buf_1")
     return out
@@ -334,7 +342,10 @@ def tm_deck():
     codes = [15, 15, 15, -16, -16, -16]
     selected = [0, 0, 0, 0, 1, 1]
     word = 0x5A3C
-    body = sources(disabled, disabled, False, clocks=("b",)) + [""] + trim_drivers(codes, codes)
+    # The codes change as the search changes them, just after a falling edge of CLKB. At ss on the
+    # drawn column a code applied 0.6 ns before the rising edge left port A's 16 decisions of that
+    # cycle on the old code; applied after the falling edge, all were right.
+    body = sources(disabled, disabled, False, clocks=("b",)) + [""] + trim_drivers(codes, codes, search=True)
     body += constant("tm", 1)
     body += [f"vtsel s_tsel 0 {pwl([(at(cycle, -SETUP_NS) if cycle else '0', bit) for cycle, bit in enumerate(selected)])}",
              "xbtsel tsel s_tsel vdrv 0 sg13g2_buf_1"]

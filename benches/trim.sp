@@ -72,6 +72,12 @@ Xcona    outna    0 cparasitic c=3f
 Xcopb    outpb    0 cparasitic c=3f
 Xconb    outnb    0 cparasitic c=3f
 
+* Every operating point here failed its first 100 plain Newton iterations and
+* was then found by gmin stepping; noopiter starts there, for the same figures
+* in 13 % fewer iterations (trim at tt, one sample). The whole-macro decks
+* leave it out: with it, their .ic start states did not hold (tm at ss).
+.option noopiter
+
 .control
 set num_threads=1
 let supply = @vvdd[dc]
@@ -97,7 +103,10 @@ let index = 0
 let firea = 1
 let fireb = 1
 let window = 0.003
-let rawspan = 0.5
+* The raw threshold is bisected over +-0.25 V of plate step (about +-25 mV on
+* the bitlines, four raw sigmas) in 9 trials, to the resolution that 10
+* trials over +-0.5 V gave; one outside is bisected again over the whole range.
+let rawspan = 0.25
 let wide = 2.0
 let trials = 10
 let trial = 0
@@ -159,7 +168,7 @@ while phase < 5
     alter vtm dc = 0
   end
   if phase = 0
-    let trials = 10
+    let trials = 9
     let loa = -rawspan
     let hia = rawspan
     let lob = -rawspan
@@ -243,11 +252,13 @@ while phase < 5
     let level = base - midb/2
     alter @vsbb[pwl] = [ 0 $&base 0.45e-9 $&base 0.55e-9 $&level ]
 
-    * The decision is read 1.1 ns after sense enable rises. A threshold trial
-    * leaves the amplifier a tiny input, and read at 1.6 ns the drawn column's
-    * outputs were still undecided at ss, tt and fs, so trimdac printed false
-    * thresholds there.
-    tran 20p 1.9n
+    * The decision is read 2.1 ns after sense enable rises, the time that the
+    * test mode's CLKB period must leave the amplifiers at ss. A search trial
+    * and a threshold trial leave the amplifier a tiny input: read at 1.9 ns,
+    * the drawn column's outputs at ss were still within 25 mV of each other
+    * for inputs over about 7 mV around the threshold, not monotonic in the
+    * input there, and 2 of 120 trimmed values fell outside +-4 mV.
+    tran 20p 2.9n
 
     let last = length(time) - 1
     let decisiona = v(outpa)[last] - v(outna)[last]

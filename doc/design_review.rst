@@ -233,8 +233,9 @@ review itself.
        amplifier has about 0.54 ns before the falling edge resets it, so a search near the
        threshold can latch an undecided bit.
      - High
-     - Not fixed. The test mode's CLKB period at ss, or a search bench driven by ctrl's own timing,
-       is listed in the pending list.
+     - Not fixed. The trim bench now reads 2.1 ns after sense enable (finding 30). The test
+       mode's CLKB period at ss, or a search bench driven by ctrl's own timing, is listed in the
+       pending list.
      - None yet; listed as trim-search-timing.
    * - 24
      - Merging every set of parallel fingers made the sixteen units of one trim bit one device,
@@ -245,9 +246,9 @@ review itself.
    * - 25
      - trim_step misses at ff on the drawn column (3.14 mV on port B) and was not in the pending list.
      - High
-     - Not fixed. The row is listed with its figure. Port B's bitlines carry about 9 fF more wiring
-       than port A's, and the next drawing gives both ports like runs.
-     - trimdac at every corner; Fiedux Design Failures, section 18.
+     - Port B's bitlines carry about 9 fF more wiring than port A's, so port B's capacitors were
+       narrowed from 4 to 2.6 um, which gives both amplifiers one step (2.95 and 2.90 mV at ff).
+     - trimdac at every corner; colrd.toml's trimdac; Fiedux Design Failures, section 18.
    * - 26
      - The precharge devices' comment gives a 35 fF bitline, which is now about 75 fF with the
        capacitors, plus up to 23 fF of drawn wiring.
@@ -266,3 +267,66 @@ review itself.
 The reviewer also checked the hv model corners, the write at sf with the heavier bitlines, the split
 at ss, the trim benches' plate window, the half-step unit's logic, test mode without the precharge
 hold, the access pattern and the CI budget, and found no fault there.
+
+5. Review of the Balanced Ports and the Test-Mode Timing
+=======================================================
+
+Port B's narrower bitline capacitors, the later decision read of the trim bench, the tm bench's
+code timing and the options of the trim benches changed the design once more, so a reviewer with no
+part in them read the specification, the architecture and a plan of the changes, and reported the
+cases below. The reviewer read no source and ran nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 28
+     - The bitline capacitors are thick-oxide devices, not sg13_lv devices, and with them each
+       bitline carries about 75 fF against the 20 to 35 fF of the bitline budget, so the split at
+       ss could fall to about 70 mV, and a trim found on that load would not hold on a lighter one.
+     - High
+     - Not changed. The split is measured on the drawn column at every corner and meets the row.
+       The trim benches load each bitline with the generated column and colrd itself, which holds
+       the capacitors, so the search and the read see one load. The device stays listed as
+       bitline-capacitor-device.
+     - access at every corner (bl_split); trim at tt, ss and ff.
+   * - 29
+     - Sense enable reached only about 0.85 V of 1.08 V within CLKB's high phase at ss, and the
+       trim benches drive it from their own sources with sharp edges, so they measure a faster
+       amplifier than the one that the search runs on.
+     - High
+     - ctrl's sense-enable driver was sized for the drawn load (last stage 24/48 um), and the tm
+       bench at ss now finds the full level. The search benched with ctrl's own sense enable stays
+       listed as trim-search-timing.
+     - tm at every corner; access at every corner.
+   * - 30
+     - The trimmed offset is met with decisions read 2.1 ns after sense enable, while a 250 MHz CLKB
+       leaves the amplifiers about 0.65 ns at ss, where an undecided amplifier leaves its output
+       latch on the previous trial, so a search at that rate can end several mV away.
+     - Medium
+     - Not fixed. The architecture gives CLKB 250 MHz, and the test mode's CLKB period at ss, or a
+       faster resolution near the threshold, stays listed as trim-search-timing.
+     - None yet; listed as trim-search-timing.
+   * - 31
+     - A longer test-mode period and a later decision read add time to CI, which already runs near
+       its budget.
+     - Medium
+     - The tm bench keeps 250 MHz. The trim bench's later read costs about 15 % a trial and saves
+       the wide re-bisections that undecided trials caused, and noopiter saves about 13 % of every
+       trim and trimdac run. The README gives the run times of the last clean run.
+     - The clean-clone run named in the README.
+   * - 32
+     - A code applied just after the falling edge can change while sense enable is still high, and
+       the tm bench no longer tests a code that settles only just before the rising edge.
+     - Low
+     - The tm bench applies each code as the search will. The logic's own code timing waits for
+       the logic and stays listed as trim-logic-trial-timing.
+     - tm at every corner.
+
+The reviewer found no fault in running the trim benches with noopiter, and reported no fault of the
+sign-off command.

@@ -38,7 +38,7 @@ OVER_TRACK       = 250      # first track over a device, from its source-drain s
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (14, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
-    "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
+    "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "thickgateox": (44, 0),
 }
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
 VIAS = ["via1", "via2", "via3", "via4"]
@@ -904,8 +904,9 @@ def build_sa(instances):
         links[index] = (net, y, xs)
         link(sheet, net, y, min(xs), max(xs))
         for x in xs:
-            if any(trunk.net == net and trunk.x == x for trunk in trunks):
-                sheet.via(3, x, y, net)
+            joined = [trunk for trunk in trunks if trunk.net == net and trunk.x == x]
+            if joined:
+                sheet.via(4 if joined[0].metal == 5 else 3, x, y, net)
     tracks = [track for item in order for track in item.tracks]
     draw_tracks(sheet, tracks, "amplifier")
 
@@ -1095,11 +1096,16 @@ def precharge_rows(instances, bla, blb, blbb, supply):
 
 
 def load_row(instances, ground, bitlines):
-    """The bitline capacitors in one thick-oxide device: port A's in the middle, port B's outside."""
+    """The bitline capacitors, port A's in the middle and port B's outside: one thick-oxide device
+    where the two ports' capacitors are alike, else port A's pair and port B's two beside it."""
     counts = {name: 1 for name in instances}
-    row = Row("bitline_load", [
-        (chain(instances, ground, ["Xca2", "Xcb2"]), "Xca2", 0, True),
-    ], True, [" ".join(bitlines)], [ground + "*"])
+    a, b = instances["Xca2"], instances["Xcb2"]
+    if (a.w, a.l) == (b.w, b.l):
+        blocks = [(chain(instances, ground, ["Xca2", "Xcb2"]), "Xca2", 0, True)]
+    else:
+        blocks = [(chain(instances, ground, ["Xca2"]), "Xca2", 0, True),
+                  (chain(instances, ground, ["Xcb2"]), "Xcb2", 600, False)]
+    row = Row("bitline_load", blocks, True, [" ".join(bitlines)], [ground + "*"])
     row.build(counts, instances)
     return row
 
@@ -1158,6 +1164,9 @@ def build_column():
     load_tie.space = 1200
     stack(sheet, [load_tie, loads], instances, well_tie.bottom)
     loads.wire(sheet)
+    oxide = [device.cell.bbox_per_layer(LAYER["thickgateox"]).moved(device.x, device.y) for device in loads.devices]
+    sheet.box("thickgateox", min(box.left for box in oxide), min(box.bottom for box in oxide),
+              max(box.right for box in oxide), max(box.top for box in oxide))   # one oxide region (TGO.e)
     devices = port_a.devices + port_b.devices
     sheet.box("nwell", -3400, well_tie.bottom - 400, 3400, max(d.top for d in devices) + 400)
     for row in (port_a, port_b):

@@ -142,19 +142,20 @@ Xsd4_p      sensego  sd3      vdd      vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1
 
 * sae = clock and sensego and sensing, 16 drawn amplifiers
 * Each drawn amplifier puts about 26 fF of wire on sae, 14 fF of it beside fn
-* and fp, which fall as sae rises. The last three stages are twice their
-* schematic-era size, which took the tm bench at ss from 52 wrong bits to 9.
+* and fp, which fall as sae rises. Sized for that load (fan-out about 3 a
+* stage): with the last stage at 8/16u, sae reached only 0.85 V of 1.08 V
+* within CLKB's high phase in the tm bench at ss.
 Xsae_n1     saen     clock    saes1    vss  sg13_lv_nmos w=0.90u l=0.13u ng=1
 Xsae_n2     saes1    sensego  saes2    vss  sg13_lv_nmos w=0.90u l=0.13u ng=1
 Xsae_n3     saes2    sensing  vss      vss  sg13_lv_nmos w=0.90u l=0.13u ng=1
 Xsae_p1     saen     clock    vdd      vdd  sg13_lv_pmos w=0.50u l=0.13u ng=1
 Xsae_p2     saen     sensego  vdd      vdd  sg13_lv_pmos w=0.50u l=0.13u ng=1
 Xsae_p3     saen     sensing  vdd      vdd  sg13_lv_pmos w=0.50u l=0.13u ng=1
-Xsaea_n     saea     saen     vss      vss  sg13_lv_nmos w=1.60u l=0.13u ng=1
-Xsaea_p     saea     saen     vdd      vdd  sg13_lv_pmos w=2.40u l=0.13u ng=1
-Xsaeb_n     saeb     saea     vss      vss  sg13_lv_nmos w=4.80u l=0.13u ng=2
-Xsaeb_p     saeb     saea     vdd      vdd  sg13_lv_pmos w=7.20u l=0.13u ng=2
-Xsae_n      sae      saeb     vss      vss  sg13_lv_nmos w=8.00u l=0.13u ng=4
-Xsae_p      sae      saeb     vdd      vdd  sg13_lv_pmos w=16.0u l=0.13u ng=8
+Xsaea_n     saea     saen     vss      vss  sg13_lv_nmos w=2.40u l=0.13u ng=1
+Xsaea_p     saea     saen     vdd      vdd  sg13_lv_pmos w=3.60u l=0.13u ng=2
+Xsaeb_n     saeb     saea     vss      vss  sg13_lv_nmos w=9.60u l=0.13u ng=4
+Xsaeb_p     saeb     saea     vdd      vdd  sg13_lv_pmos w=14.4u l=0.13u ng=6
+Xsae_n      sae      saeb     vss      vss  sg13_lv_nmos w=24.0u l=0.13u ng=12
+Xsae_p      sae      saeb     vdd      vdd  sg13_lv_pmos w=48.0u l=0.13u ng=24
 
 .ends ctrl

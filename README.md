@@ -27,7 +27,7 @@ the benches drive the trim inputs from kit buffers.
    |             |            |                      v              |
  +----------+  +----------+  +------------------------------------------+
  | 2 predec |  | 16 wdrv  |  | 16 colrd (drawn): precharge and equalize |
- | 16 rowdec|  | (DIN reg)|  | A and B, 40 fF bitline capacitors, sense |
+ | 16 rowdec|  | (DIN reg)|  | A and B, bitline capacitors, sense       |
  +----------+  +----------+  | amplifiers A and B with trim, TM unit    |
    |             |           +------------------------------------------+
    | WLA[15:0]   | BLA, BLBA      | BLA, BLBA, BLB, BLBB    | outp, outn
@@ -136,10 +136,12 @@ capacitor. The benches of both configurations and of the crossings simulate that
 regrouped form follows the schematic's device model, which gives a 60-finger device less gate
 charge than 60 separate fingers (Fiedux Design Failures, section 18).
 
-Three faults of the drawing are known and open: port B's bitlines carry about 9 fF more wiring
-than port A's, because they run past port A's amplifier; each amplifier's sense enable runs beside
-fn and fp (14 fF); and the outputs run the length of the column (16 to 27 fF). Their effects are in
-section 2 and in Fiedux Design Failures, sections 18 to 20.
+Three faults of the drawing are known. Port B's bitlines carry about 8.5 fF more wiring than port
+A's, because they run past port A's amplifier, and port B's bitline capacitors are drawn narrower
+(2.6 against 4 um) so that both amplifiers give one trim step. Each amplifier's sense enable runs
+beside fn and fp (7.2 fF to each), which ctrl's sense-enable driver is sized to carry; on Metal5 it
+would shed that load but cost the trim its margins. The outputs run the length of the column (16 to
+27 fF). Fiedux Design Failures, sections 18 to 20, give the figures.
 
 ## 5. Use
 

@@ -206,8 +206,19 @@ column).
 On the drawn column (section 18) the trim bench met the row at tt and ff, but at ss 3 of 120
 values fell outside +-4 mV: port B of sample 18 read -8.48 mV at code -1 from a raw offset of
 +0.94 mV, and port A of sample 9 read +4.34 mV with port B quiet against +0.65 mV with it firing.
-Neither the search's residual nor the half-step unit explains a shift that large, and the cause is
-not found yet. The row stays in the pending list.
+Neither the search's residual nor the half-step unit explains a shift that large.
+
+With port B's capacitors resized (section 18) the trim bench at ss still put 2 of 120 values
+outside, both on port A of sample 18 (-4.70 mV with port B firing, -4.58 mV with it quiet, code -5
+from a raw +11.45 mV). Printing every trial's decision for that sample showed the cause. At 1.9 ns,
+1.1 ns after sense enable, the outputs were within 25 mV of each other for every input between 0
+and about -7 mV, and in that zone their difference did not fall steadily with the input, so both
+the search and the threshold bisection settled on points inside it. Read at 2.9 ns, the same sample
+gave -0.85 mV and -0.66 mV. The trim bench now reads each decision 2.1 ns after sense enable, and at
+ss the row is met on all 120 values (-1.78 to +1.22 mV, trim at ss, extracted). That time is longer
+than a 250 MHz CLKB leaves the amplifiers in the test mode at ss (about 0.65 ns after sense enable),
+so the test mode must run CLKB slower there, or the amplifier must resolve faster near its
+threshold; the pending list keeps that open (trim-search-timing).
 
 ## 14. Thin-Oxide Bitline Capacitors
 
@@ -265,9 +276,23 @@ merged netlist, decision read at 1.9 ns) then printed monotonic steps at every c
 largest step 2.95 mV on port A and 3.14 mV on port B at ff, and the smallest positive range
 +33.2 mV (port A, sf). Port B's step is still about 8 % larger than port A's, so one set of tail
 halves cannot serve both ports: with 62 fingers instead of 59, the largest step fell to 2.91 mV
-(ff) and the range to +30.8 mV (sf), short of 32 mV. The 59 fingers stay, and trim_step and
-colrd_trim_step stay in the pending list with their best figures. The next attempt is bitline runs
-of equal length and like neighbours for both ports.
+(ff) and the range to +30.8 mV (sf), short of 32 mV. The 59 fingers stay.
+
+Attempt 3 gave port B's amplifier the bitline load of port A's instead of its length of wire. Its
+bitlines carry 19.4 and 19.0 fF of drawn wiring against 10.9 and 11.1 fF on port A, so port B's
+capacitors went from 4 to 2.6 um wide (2.6 by 2.2 um), drawn as their own thick-oxide devices beside
+port A's pair. On copies of the extracted netlist with only those two widths changed, trimdac at ff
+printed port B's largest step as 3.04 mV at 3.1 um and 2.91 mV at 2.6 um, with +33.2 mV at sf. On
+the redrawn column (`signoff sim signoff/fiedux.toml trimdac` at all five corners, extracted) the
+largest step is 2.95 mV (port A) and 2.90 mV (port B) at ff, and the smallest range +33.1 mV (port
+B, sf); colrd.toml's trimdac printed 2.95 mV at ff with bcs wires. Both rows are met there, by 2 %.
+The crossing at ff, 1.32 V, -40 C raised the step by about 5 % over the ff corner in the last
+crossings run, so the crossings keep their own entry in the pending list until they run again.
+
+A trial that moved each amplifier's sense-enable trunks from Metal3, between fn's and fp's trunks,
+to Metal5 (section 20) raised every step by about 25 % and compressed the range at fs: at 59 tail
+fingers the step at ff was 3.65 mV, and at 67 fingers the rows were met by under 0.3 % (2.99 mV at
+ff, +32.08 mV at fs), against 2 % with the Metal3 trunks. The trunks stay on Metal3.
 
 The first trimdac runs on the buffered column read each decision at 1.6 ns, 0.8 ns after sense
 enable, to save time. On the drawn column the outputs were still undecided there near a threshold,
@@ -316,5 +341,31 @@ finger merged, all of them the check that sense enable reaches its full level wi
 phase (0.85 V). On the netlist regrouped as the schematic's devices the sign-off run counted 42
 again: in one cycle port A's 16 decisions kept the previous cycle's value. Before the driver was
 doubled, the access bench at ss read 3.19 ns against 3.5 ns (1.46 ns to sense enable), and after
-it 2.82 ns. The fix is in the drawing, with sense enable routed away from fn and fp. The row stays
-in the pending list.
+it 2.82 ns.
+
+Attempt 2 moved each amplifier's sense-enable trunks to Metal5, which took its wire from 25.7 to
+14.4 fF and its coupling to fn and fp from 7.2 to 1.3 fF each (extracted). The tm bench at ss then
+found sense enable at 1.065 V within the high phase, but still 32 wrong samples: in the cycle
+where the code went from +15 to -16, port A's 16 decisions, on DOUTA and on the search's outputs,
+kept the old code's value. The bench applied each code 0.6 ns before the rising edge of CLKB, where
+the search applies it just after the falling edge before that (two CLKB cycles a trial). With the
+codes applied there, every decision was right (tm at ss, Metal5 trunks). The Metal5 trunks cost the
+trim's margins (section 18) and were not kept. With the Metal3 trunks and the codes applied as the
+search applies them, the tm bench at ss counts 10 wrong samples, all of them the check that sense
+enable reaches its full level within the high phase: it reaches 0.84 to 0.86 V of 1.08 V on both
+ports in every cycle.
+
+Attempt 3 sized ctrl's sense-enable driver for the drawn load, with a fan-out of about 3 a stage
+(last stage 24/48 um, the two before it 9.6/14.4 and 2.4/3.6 um). The tm bench at ss then counted
+no wrong sample, and the access bench at ss read 2.61 ns and a 129 mV split (against 2.82 ns and
+124 mV), because sense enable now rises sharply at about the time that the delay chain sets.
+
+## 21. Plain Newton Iterations in the Trim Benches
+
+Every operating point of the trim benches failed its first 100 plain Newton iterations and was then
+found by gmin stepping (an accounting run of trim at tt, one sample: 22,341 iterations, 16,865 of
+them in the transients). With noopiter the same sample printed the same figures in 19,311
+iterations. Put in the configurations' options, noopiter also reached the whole-macro decks, which
+start from .ic states with uic: the tm bench at ss (on the trial column of section 18 with Metal5
+trunks) then ended with every cell of row 5 at 1.08 V, where its start states put half of them at
+0 V and no wordline rose; without noopiter the same deck on the column as kept held them. noopiter is set in trim.sp and trimdac.sp only.
