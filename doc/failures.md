@@ -328,7 +328,9 @@ and the pulse saved nothing (2.55 mW against 2.54 mW, schematic); on the drawn c
 latch set only 1.2 to 1.4 ns after sae rose, so the pulse broke the reads there. It was not kept.
 The charge goes mostly into the bitline capacitors and the amplifier's own switching, so the next
 attempt is a smaller bitline capacitor once the drawn column balances its ports (section 18), and
-shorter output lines. The row stays in the pending list.
+shorter output lines. With port B's capacitors at 2.6 um and the larger sense-enable driver of
+section 20, the power bench printed 3.57 mW at tt on the drawn column. The row stays in the pending
+list.
 
 ## 20. Sense Enable on the Drawn Column
 
