@@ -40,9 +40,10 @@ the benches drive the trim inputs from kit buffers.
 
 Every figure in this section was printed by one run: `.ci/run` (pytest, the drawing and its
 extraction, then `signoff run` on `signoff/fiedux.toml` and on `signoff/colrd.toml`) on a clean clone
-of commit c85603e with an empty HOME, on 2026-12-25. It exited 0, and both configurations ended
+of commit b032e78 with an empty HOME, on 2026-12-26. It exited 0. `signoff/fiedux.toml` ended
 SIGNOFF OPEN, which is not a sign-off: only SIGNOFF PASS is signed off, and OPEN means that every
-row that missed is listed, with its reason, in `signoff/pending`.
+row that missed is listed, with its reason, in `signoff/pending`. `signoff/colrd.toml`, the drawn
+column alone, ended SIGNOFF PASS.
 
 In every bench that holds colrd, colrd is simulated from the extraction of its drawing (capacitance
 only, its fingers regrouped as the schematic's devices), and every other block from its SPICE
@@ -53,54 +54,79 @@ figure is from the schematic. Worst is the worst corner or sample of the row.
 |---|---|---|---|---|---|
 | function (rw: wrong bits, 250 MHz) | 0 | tt ss ff fs sf | extracted colrd | 0 | met |
 | function_all_rows (march: wrong bits) | 0 | tt | extracted colrd | 0 | met |
-| read_access (access: clock to DOUT) | 3.5 ns max | tt ss ff fs sf | extracted colrd | 2.82 ns (ss); tt 1.73, ff 1.22, fs 2.25, sf 2.14 | met |
-| bl_split (access: split at sense enable) | 100 mV min | ss | extracted colrd | 124 mV | met |
-| offset_trimmed (trim: 30 samples, both ports, other port firing and quiet) | +-4 mV | tt ss ff | extracted colrd | -8.48 mV (ss, sample 18); 3 of 120 values outside at ss; tt -2.16 to +1.60, ff -1.78 to +1.59 | pending |
-| trim_step (trimdac: largest step, both ports) | 3.0 mV max | tt ss ff fs sf | extracted colrd | 3.14 mV (ff, port B); tt 2.86, ss 2.67, fs 2.69, sf 2.61 | pending |
-| trim_range_pos (trimdac: code +15) | 32 mV min | tt ss ff fs sf | extracted colrd | +33.2 mV (sf, port A) | met |
-| trim_range_neg (trimdac: code -16) | -32 mV max | tt ss ff fs sf | extracted colrd | -35.6 mV (sf, port A) | met |
+| read_access (access: clock to DOUT) | 3.5 ns max | tt ss ff fs sf | extracted colrd | 2.62 ns (ss); tt 1.63, ff 1.16, fs 2.10, sf 2.02 | met |
+| bl_split (access: split at sense enable) | 100 mV min | ss | extracted colrd | 130 mV | met |
+| offset_trimmed (trim: 30 samples, both ports, other port firing and quiet) | +-4 mV | tt ss ff | extracted colrd | -2.35 mV (ff); tt -1.59 to +1.59, ss -1.78 to +1.22, ff -2.35 to +1.41 | met |
+| trim_step (trimdac: largest step, both ports) | 3.0 mV max | tt ss ff fs sf | extracted colrd | 2.95 mV (ff, port A; port B 2.90); tt 2.60, ss 2.43, fs 2.48, sf 2.38 | met |
+| trim_range_pos (trimdac: code +15) | 32 mV min | tt ss ff fs sf | extracted colrd | +33.1 mV (sf, port B) | met |
+| trim_range_neg (trimdac: code -16) | -32 mV max | tt ss ff fs sf | extracted colrd | -35.6 mV (sf) | met |
 | read_snm (snm: mean minus 3 sigma, 30 samples) | 60 mV min | fs | schematic | 87.0 mV | met |
 | array_leakage (leak: per bit, idle) | 1.5 nA max | ff | extracted colrd | 2.74 nA | pending, out of reach with the 8T cell |
-| power (power: A writes, B reads) | 2.5 mW max | tt | extracted colrd | 3.58 mW | pending |
-| test_mode (tm, the project's own row: wrong samples) | 0 | tt ss ff fs sf | extracted colrd | 42 (ss); 0 at tt, ff, fs and sf | pending |
-| colrd_trim_step (colrd.toml: largest step, both ports) | 3.0 mV max | tt, ss wcs, ff bcs | extracted colrd | 3.19 mV (ff, port B); tt 2.81, ss 2.62 | pending |
+| power (power: A writes, B reads) | 2.5 mW max | tt | extracted colrd | 3.57 mW | pending |
+| test_mode (tm, the project's own row: wrong samples) | 0 | tt ss ff fs sf | extracted colrd | 0 | met |
+| colrd_trim_step (colrd.toml: largest step, both ports) | 3.0 mV max | tt, ss wcs, ff bcs | extracted colrd | 2.95 mV (ff, port A); tt 2.57, ss 2.43 | met |
 | model_agreement | 10 % max | all | | not built | pending |
 | logic_bench, flow_slack_slow, flow_slack_fast, flow_violations | | tt | | not built | pending |
-| offset_sigma_raw, offset_sigma_raw_portb (stretch, trim at tt) | 8 mV max | tt | extracted colrd | 6.35 mV (port A), 5.58 mV (port B) | met |
+| offset_sigma_raw (stretch, trim at tt) | 8 mV max | tt | extracted colrd | 8.33 mV | missed, stretch rows gate nothing |
+| offset_sigma_raw_portb (stretch, trim at tt) | 8 mV max | tt | extracted colrd | 5.35 mV | met |
 | function_330mhz (stretch) | 0 | tt | extracted colrd | 0 | met |
 
 The drawn column passes the kit's DRC deck and LVS, and both planted faults are caught: a cell
 pull-down narrowed to 0.40 um fails read_snm, and a missing via on the amplifiers' input trunks
-fails LVS. On colrd's schematic, before the output buffers and with the decision read at
-1.6 ns, the trim bench met the trimmed offset at all three corners over 30 samples (tt -1.41 to
-+1.22 mV, ss -1.03 to +1.22 mV, ff -1.59 to +1.41 mV), and trimdac met every row at all five
-corners (largest step 2.95 mV at ff, smallest range +32.85 mV at sf). The drawn
-column loses that margin for the causes given in section 4, and Fiedux Design Failures (sections 13
-and 16 to 20) gives each miss with its attempts. The leakage misses because two minimum access
-devices and a minimum pull-down already pass 1.77 nA at ff (section 10 there).
+fails LVS. The trim rows rest on two choices of this design. Port B's bitline capacitors are
+narrower than port A's (2.6 against 4 um), because port B's bitlines carry about 8.5 fF more drawn
+wiring, and a larger bitline load gives a larger step. The trim bench takes each decision 2.1 ns
+after sense enable, because at ss an amplifier near its threshold is still undecided 1.1 ns after
+it, and read then, 2 of 120 trimmed values fell outside +-4 mV. In a read at ss, sense enable
+rises about 1.3 ns after the clock, so the test mode needs CLKB high for about 3.4 ns at ss, which
+a 250 MHz CLKB does not give. `signoff/pending` keeps that open under trim-search-timing, and
+Fiedux Design Failures (sections 13, 18 and 20) gives the attempts. The raw offset sigma on port A
+is a new draw of 30 samples, because the redrawn column orders its devices differently, and it
+read 6.35 mV on the last draw. The leakage misses because two minimum access devices and a minimum
+pull-down already pass 1.77 nA at ff (section 10 there).
+
+### 2.1 Read Cell During the Decision
+
+The amplifier's kick pulls the high bitline of a read down while it decides, with the wordline
+still on, and the bitline pulls on the read cell's high node through the access device. The access
+bench prints the lowest level of that node during the decision and the trip point of the cell's
+inverter, which it finds from a half-cell with its output tied to its input. The table below gives
+them at each corner. The margin is over 150 mV everywhere, at the crossings too (section 3), so the
+wordline stays on while the amplifiers fire.
+
+| Corner | Lowest high node | Trip point | Margin |
+|---|---|---|---|
+| tt | 1.192 V | 0.569 V | 623 mV |
+| ss | 1.079 V | 0.513 V | 566 mV |
+| ff | 1.307 V | 0.627 V | 681 mV |
+| fs | 1.075 V | 0.510 V | 565 mV |
+| sf | 1.078 V | 0.525 V | 553 mV |
 
 ## 3. Crossings
 
 The shortest bench of each block runs once at the crossings of the ranges that the locked corners
 leave out, outside CI: `make crossings` runs `crossings/crossings.toml` with `--release`, so a missed
-row fails the target. The figures below come from the run of 2026-12-25 on the tree of commit
-157bdef, with colrd as extracted. The run failed on trim_step, and `signoff/pending` lists that
-case under crossings-trim-step.
+row fails the target. The figures below come from the run of 2026-12-26 on the tree of commit
+bccb6ff, with colrd as extracted and access at reltol 1e-4 (the sign-off run of section 2 times
+access at 1e-3). The run failed on trim_step at ff, 1.32 V, -40 C, and `signoff/pending` lists
+that case under crossings-trim-step.
 
-| Crossing | Process, supply, temperature, wires | read_access | bl_split | Largest trim step, A / B | Range +15, A / B | Range -16, A / B |
-|---|---|---|---|---|---|---|
-| ss_1v08_85c | ss, 1.08 V, 85 C | 2.82 ns | 147 mV | 2.38 / 2.57 mV | +33.1 / +35.4 mV | -35.3 / -38.5 mV |
-| ff_1v32_m40c | ff, 1.32 V, -40 C | 1.11 ns | 184 mV | 3.08 / 3.33 mV (missed) | +42.8 / +46.5 mV | -45.8 / -49.8 mV |
-| ff_1v08_85c | ff, 1.08 V, 85 C | 1.71 ns | 163 mV | 2.39 / 2.58 mV | +33.7 / +36.2 mV | -36.1 / -38.8 mV |
-| ss_bcs | ss, 1.08 V, -40 C, bcs | 2.82 ns | 132 mV | 2.38 / 2.67 mV | +33.1 / +36.0 mV | -35.6 / -39.2 mV |
-| ff_wcs | ff, 1.32 V, 85 C, wcs | 1.22 ns | 199 mV | 2.98 / 3.19 mV (missed) | +41.3 / +44.3 mV | -44.3 / -47.5 mV |
+| Crossing | Process, supply, temperature, wires | read_access | bl_split | Largest trim step, A / B | Range +15, A / B | Range -16, A / B | Cell margin |
+|---|---|---|---|---|---|---|---|
+| ss_1v08_85c | ss, 1.08 V, 85 C | 2.62 ns | 152 mV | 2.38 / 2.36 mV | +32.9 / +33.1 mV | -35.5 / -35.3 mV | 578 mV |
+| ff_1v32_m40c | ff, 1.32 V, -40 C | 1.05 ns | 191 mV | 3.05 / 3.04 mV (missed) | +42.8 / +42.0 mV | -45.8 / -45.1 mV | 672 mV |
+| ff_1v08_85c | ff, 1.08 V, 85 C | 1.62 ns | 173 mV | 2.43 / 2.38 mV | +33.7 / +33.4 mV | -36.1 / -35.8 mV | 555 mV |
+| ss_bcs | ss, 1.08 V, -40 C, bcs | 2.61 ns | 138 mV | 2.43 / 2.38 mV | +33.0 / +33.1 mV | -35.7 / -35.5 mV | 566 mV |
+| ff_wcs | ff, 1.32 V, 85 C, wcs | 1.15 ns | 205 mV | 2.95 / 2.94 mV | +41.3 / +40.7 mV | -44.2 / -43.7 mV | 681 mV |
 
 The limits are the specification's: read_access at most 3.5 ns, bl_split at least 100 mV, the
-largest step at most 3.0 mV and each range at least 32 mV. The read SNM (mean minus 3 sigma of 30
-samples) is at least 70.0 mV at every crossing, its lowest at ff_wcs, against 60 mV. An earlier run
-of the same target on colrd's schematic found 57.75 mV there, and the cell's pull-down was widened
-from 0.60 to 0.66 um (Fiedux Design Failures, section 3). The trim step misses at the fast crossings
-for the cause of section 4: port B's longer bitline wiring.
+largest step at most 3.0 mV and each range at least 32 mV. The cell margin is the read cell's
+lowest high node during the decision less the cell's trip point (section 2). The read SNM (mean
+minus 3 sigma of 30 samples) is at least 70.0 mV at every crossing, its lowest at ff_wcs, against
+60 mV. An earlier run of the same target on colrd's schematic found 57.75 mV there, and the cell's
+pull-down was widened from 0.60 to 0.66 um (Fiedux Design Failures, section 3). The step misses by
+1.5 % at the cold fast crossing, where the tail halves that keep the range at the hot slow crossing
+leave it (Fiedux Design Failures, section 16).
 
 ## 4. Layout
 
@@ -168,33 +194,33 @@ netlists and decks again, `make bench BENCH=access CORNER=ss` runs one bench at 
 
 ## 6. Simulation Time
 
-Whole-macro decks run at reltol 1e-3 and the access and trim benches at the configuration's
-1e-4, each on one ngspice thread. The table gives each bench's runs and run time in the last full
-clean-clone `.ci/run`, on commit ccd1d7d (which differs from the run of section 2 only in the
-documents and the reasons of the pending list), with nothing else on the machine. It printed the
-same figures as the run of section 2. Run times are taken from the times of each run's deck and log.
+The whole-macro decks and the access deck run at reltol 1e-3, and the trim benches at the
+configuration's 1e-4, each on one ngspice thread. The trim benches start each operating point with
+gmin stepping (noopiter), because the plain Newton iterations always failed there. The table
+gives each bench's runs and run time in the clean-clone `.ci/run` of section 2, on commit b032e78.
+Run times are taken from the times of each run's deck and log. `make crossings` shared the machine
+for most of that run, with two ngspice runs of its own, so each run time is an upper bound of the
+run's core-seconds, and their sum (13,324 s) exceeds the CPU time that the run used.
 
 | Configuration | Bench | Runs | Run time (s) |
 |---|---|---|---|
-| fiedux | rw | 6 | 2,661 |
-| fiedux | march | 1 | 1,274 |
-| fiedux | access (8 cycles) | 5 | 2,552 |
-| fiedux | trim | 90 | 3,029 |
-| fiedux | trimdac | 5 | 1,044 |
-| fiedux | tm | 5 | 1,032 |
-| fiedux | power, leak, snm | 32 | 282 |
-| colrd | trimdac | 3 | 658 |
+| fiedux | rw | 6 | 3,298 |
+| fiedux | march | 1 | 1,509 |
+| fiedux | access (8 cycles) | 5 | 2,036 |
+| fiedux | trim | 90 | 3,549 |
+| fiedux | trimdac | 5 | 943 |
+| fiedux | tm | 5 | 1,140 |
+| fiedux | power, leak, snm | 32 | 307 |
+| colrd | trimdac | 3 | 541 |
 | both | DRC, LVS, extraction and the two faults | | about 25 |
 
-The benches add up to about 12,560 s. That run of `.ci/run` took 30 minutes 39 seconds on 8 cores
-and 12,576 core-seconds of CPU (user and system time, as `/usr/bin/time` printed it), within the
-12,600 core-seconds that a two-core machine allows by only 0.2 %, and over the aim of 10,800. Two
-earlier clean runs of the same circuits took 11,747 core-seconds (c85603e, with `make crossings`
-sharing the machine) and 12,307 (b8d71ae), so the total varies by a few percent from run to run and
-can pass the limit. The model, the trim logic and its flow are not built yet and will add to it, so
-the trim bench (90 runs) and rw (6 runs) must give back time first. The access bench already runs 8
-cycles instead of 11.55, and trimdac starts each code's search from the prediction of the two codes
-before it.
+That run of `.ci/run` took 31 minutes 46 seconds on 8 cores and 11,884 core-seconds of CPU (user
+and system time, as `/usr/bin/time` printed it), within the 12,600 core-seconds that a two-core
+machine allows and over the aim of 10,800. The last clean run with nothing else on the machine, at
+commit ccd1d7d before the access deck moved to reltol 1e-3 and the trim benches to noopiter, took
+12,576 core-seconds. The model, the trim logic and its flow are not built yet and will add to it.
+The access bench runs 8 cycles instead of 11.55, and trimdac starts each code's search from the
+prediction of the two codes before it.
 
 ## 7. Contents
 

@@ -243,6 +243,14 @@ read SNM at ff, 1.32 V, 85 C with wcs wires: 57.75 mV against 60 mV. The pull-do
 the largest trim step at ff, 1.32 V, -40 C (3.33 mV on port B, 3.08 mV on port A) and at ff with wcs
 wires (3.19 mV on port B), for the cause of section 18. Every other row held at every crossing.
 
+After port B's capacitors were narrowed (section 18), the run on the tree of commit bccb6ff met
+the step at ff with wcs wires (2.95 and 2.94 mV) and missed it only at ff, 1.32 V, -40 C, by 1.5 %
+(3.05 mV on port A, 3.04 mV on port B). The smallest range there was +32.86 mV, at ss, 1.08 V, 85 C.
+More tail-half fingers lower the step and the range together, by about 2.4 % a finger (59 to 62
+fingers in section 18). One more finger would then give about 2.97 mV there and +32.07 mV at the
+hot ss crossing, and +32.3 mV at sf, each within 1 % of its limit, against 1.8 % and 3.4 % at the
+locked corners now. The 59 fingers stay, and the case stays in the pending list.
+
 ## 17. Neighbouring Column on One Input
 
 The first array mirrored every other column, so BLA of one column faced BLA of the next across the
@@ -286,8 +294,7 @@ printed port B's largest step as 3.04 mV at 3.1 um and 2.91 mV at 2.6 um, with +
 the redrawn column (`signoff sim signoff/fiedux.toml trimdac` at all five corners, extracted) the
 largest step is 2.95 mV (port A) and 2.90 mV (port B) at ff, and the smallest range +33.1 mV (port
 B, sf); colrd.toml's trimdac printed 2.95 mV at ff with bcs wires. Both rows are met there, by 2 %.
-The crossing at ff, 1.32 V, -40 C raised the step by about 5 % over the ff corner in the last
-crossings run, so the crossings keep their own entry in the pending list until they run again.
+At the crossing of ff, 1.32 V and -40 C the step is 3.05 mV (section 16).
 
 A trial that moved each amplifier's sense-enable trunks from Metal3, between fn's and fp's trunks,
 to Metal5 (section 20) raised every step by about 25 % and compressed the range at fs: at 59 tail
