@@ -1,6 +1,6 @@
-===================
+====================
 Fiedux Design Review
-===================
+====================
 
 1. Review of the Plan
 =====================
@@ -269,7 +269,7 @@ at ss, the trim benches' plate window, the half-step unit's logic, test mode wit
 hold, the access pattern and the CI budget, and found no fault there.
 
 5. Review of the Balanced Ports and the Test-Mode Timing
-=======================================================
+========================================================
 
 Port B's narrower bitline capacitors, the later decision read of the trim bench, the tm bench's
 code timing and the options of the trim benches changed the design once more, so a reviewer with no
@@ -330,3 +330,68 @@ cases below. The reviewer read no source and ran nothing.
 
 The reviewer found no fault in running the trim benches with noopiter, and reported no fault of the
 sign-off command.
+
+6. Plan Review After the First Cut
+==================================
+
+The Fiedux Plan Design Review (section 4) reported six more cases once the first cut ran at every
+corner. They are listed here under that review's numbers, 12 to 17, with the part of the design that
+answers each and the test or run that covers it. Findings 13 and 15 concern the test-mode logic,
+which is not built yet, and are covered by the next step's logic work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 12
+     - CI did not fit a two-core machine: the first full run took 12,554 core-seconds before the
+       model, the drawn column, the faults and the flow.
+     - High
+     - The access bench runs 8 cycles at reltol 1e-3, trimdac starts each code's bisection from a
+       prediction, and the trim benches start their operating points with gmin stepping. No
+       locked row, corner or sample count was reduced.
+     - The clean-clone `.ci/run` at b032e78: 11,884 core-seconds, with each bench's runs and run
+       time in the README, section 6. The aim of 10,800 is listed as ci-time-aim.
+   * - 13
+     - The trim logic's clock, at 250 MHz on about 200 flip-flops, would spend most of the power
+       budget, and the power bench would not show it.
+     - High
+     - Covered by the next step's logic work: the logic's clock passes the kit's clock-gate cell
+       enabled by TM, and the power bench carries that cell on CLKB.
+     - Next step: the power row with the gate cell, and the logic bench's check that no register
+       changes with TM low. Listed as trim-logic.
+   * - 14
+     - The search nulls a kick from the other port, which a read with the other port quiet does not
+       have.
+     - High
+     - Each amplifier's inputs see the other port's amplifier alike in the drawing, the trim bench
+       drives the two sense enables from their own sources and measures each trimmed threshold
+       with the other port firing and quiet, and the half-step unit centres the search's residual.
+     - offset_trimmed on the extracted column at tt, ss and ff, both ports and both conditions
+       (-2.35 to +1.59 mV).
+   * - 15
+     - A read in TM returned the previous trim word, because the word followed the falling edge.
+     - Medium
+     - Covered by the next step's logic work: the trim word and its select follow the read
+       address taken at the rising edge, and only the code outputs wait for the falling edge.
+     - tm at every corner checks DOUTB at a read's strobe time with the bench's own word; the
+       logic bench's readout and reload come with the logic (trim-logic).
+   * - 16
+     - The specification's own rule script for LU.b and the wide-metal spacing is not built.
+     - Medium
+     - Not built as a script, because the sign-off command's DRC runs the kit's deck with those
+       rules. The README, section 4, says so.
+     - The pending list that CI prints (own-rule-script).
+   * - 17
+     - The amplifier drags the high bitline while it decides, with the reading port's wordline
+       on, which could flip the read cell.
+     - Medium
+     - The access bench prints the read cell's lowest high node during the decision and the cell's
+       trip point. The margin is at least 553 mV at the corners and 555 mV at the crossings, over
+       the 150 mV that would make the wordline fall when the amplifiers fire, so the wordline stays.
+     - access at every corner (README, section 2.1) and at every crossing (README, section 3).
