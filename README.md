@@ -77,7 +77,8 @@ fails LVS. The trim rows rest on two choices of this design. Port B's bitline ca
 narrower than port A's (2.6 against 4 um), because port B's bitlines carry about 8.5 fF more drawn
 wiring, and a larger bitline load gives a larger step. The trim bench takes each decision 2.1 ns
 after sense enable, because at ss an amplifier near its threshold is still undecided 1.1 ns after
-it, and read then, 2 of 120 trimmed values fell outside +-4 mV. In a read at ss, sense enable
+it, and read then, 2 of 120 trimmed values fell outside +-4 mV (trimdac keeps 1.1 ns, where its
+steps are monotonic at every corner). In a read at ss, sense enable
 rises about 1.3 ns after the clock, so the test mode needs CLKB high for about 3.4 ns at ss, which
 a 250 MHz CLKB does not give. `signoff/pending` keeps that open under trim-search-timing, and
 Fiedux Design Failures (sections 13, 18 and 20) gives the attempts. The raw offset sigma on port A
