@@ -225,7 +225,7 @@ def latch_states(columns=range(BITS)):
     return ["* latch start states"] + [".ic " + " ".join(states[start:start + 8]) for start in range(0, len(states), 8)]
 
 
-def deck(title, body, stop, tck_ns=4.0, saves=(), top_file="fiedux", step="100p", tolerance=None):
+def deck(title, body, stop, tck_ns=4.0, saves=(), top_file="fiedux", step="100p"):
     includes = [f".include ../spice/{name}.spice" for name in BLOCKS] + [f".include ../spice/{top_file}.spice"]
     head = [
         title,
@@ -247,7 +247,7 @@ def deck(title, body, stop, tck_ns=4.0, saves=(), top_file="fiedux", step="100p"
     tail = [
         "",
         ".save " + " ".join(dict.fromkeys([*saves, *probed])),
-        *(WHOLE_MACRO_TOLERANCE if tolerance is None else tolerance),
+        *TOLERANCE,
         f".tran {step} {stop} uic",
         ".end",
     ]
@@ -256,12 +256,9 @@ def deck(title, body, stop, tck_ns=4.0, saves=(), top_file="fiedux", step="100p"
 
 # The whole-macro decks judge bits sampled late in the cycle and currents averaged over whole
 # cycles. At reltol 1e-3 the power bench at tt took 236 s in place of 511 s and printed 1.781 mW in
-# place of 1.775 mW.
-WHOLE_MACRO_TOLERANCE = ["* tolerance of the whole-macro decks, see gen_benches.py", ".option reltol=1e-3"]
-
-# access times edges. At ss on the drawn column, reltol 1e-3 printed 2.616 ns and a 130.4 mV split
-# in 348 s, and the configuration's 1e-4 printed 2.609 ns and 129.3 mV in 499 s.
-ACCESS_TOLERANCE = ["* tolerance of the access deck, see gen_benches.py", ".option reltol=1e-3"]
+# place of 1.775 mW. access times edges, and at ss on the drawn column 1e-3 printed 2.616 ns and a
+# 130.4 mV split in 348 s, where the configuration's 1e-4 printed 2.609 ns and 129.3 mV in 499 s.
+TOLERANCE = ["* tolerance of the generated decks, see gen_benches.py", ".option reltol=1e-3"]
 
 
 def dout_loads():
@@ -502,7 +499,7 @@ def access_deck():
     last = measured[-1][1]
     stop = at(last, ACCESS_TAIL_NS)
     (HERE / "access.sp").write_text(deck("* access: critical row and column, clock to DOUT", body, stop, saves=saves,
-                                         top_file="critpath", step="20p", tolerance=ACCESS_TOLERANCE))
+                                         top_file="critpath", step="20p"))
 
 
 # ---------------------------------------------------------------------------

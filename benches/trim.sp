@@ -104,7 +104,7 @@ let firea = 1
 let fireb = 1
 let window = 0.003
 * The raw threshold is bisected over +-0.25 V of plate step (about +-25 mV on
-* the bitlines, four raw sigmas) in 9 trials, to the resolution that 10
+* the bitlines, three to four raw sigmas) in 9 trials, to the resolution that 10
 * trials over +-0.5 V gave; one outside is bisected again over the whole range.
 let rawspan = 0.25
 let wide = 2.0

@@ -65,10 +65,7 @@ Xcona    outna    0 cparasitic c=3f
 Xcopb    outpb    0 cparasitic c=3f
 Xconb    outnb    0 cparasitic c=3f
 
-* Every operating point here failed its first 100 plain Newton iterations and
-* was then found by gmin stepping; noopiter starts there, for the same figures
-* in 13 % fewer iterations (trim at tt, one sample). The whole-macro decks
-* leave it out: with it, their .ic start states did not hold (tm at ss).
+* gmin stepping from the start, as in trim.sp
 .option noopiter
 
 .control

@@ -904,9 +904,8 @@ def build_sa(instances):
         links[index] = (net, y, xs)
         link(sheet, net, y, min(xs), max(xs))
         for x in xs:
-            joined = [trunk for trunk in trunks if trunk.net == net and trunk.x == x]
-            if joined:
-                sheet.via(4 if joined[0].metal == 5 else 3, x, y, net)
+            if any(trunk.net == net and trunk.x == x for trunk in trunks):
+                sheet.via(3, x, y, net)
     tracks = [track for item in order for track in item.tracks]
     draw_tracks(sheet, tracks, "amplifier")
 
@@ -1096,16 +1095,12 @@ def precharge_rows(instances, bla, blb, blbb, supply):
 
 
 def load_row(instances, ground, bitlines):
-    """The bitline capacitors, port A's in the middle and port B's outside: one thick-oxide device
-    where the two ports' capacitors are alike, else port A's pair and port B's two beside it."""
+    """The bitline capacitors, port A's pair in the middle and port B's narrower two outside."""
     counts = {name: 1 for name in instances}
-    a, b = instances["Xca2"], instances["Xcb2"]
-    if (a.w, a.l) == (b.w, b.l):
-        blocks = [(chain(instances, ground, ["Xca2", "Xcb2"]), "Xca2", 0, True)]
-    else:
-        blocks = [(chain(instances, ground, ["Xca2"]), "Xca2", 0, True),
-                  (chain(instances, ground, ["Xcb2"]), "Xcb2", 600, False)]
-    row = Row("bitline_load", blocks, True, [" ".join(bitlines)], [ground + "*"])
+    row = Row("bitline_load", [
+        (chain(instances, ground, ["Xca2"]), "Xca2", 0, True),
+        (chain(instances, ground, ["Xcb2"]), "Xcb2", 600, False),
+    ], True, [" ".join(bitlines)], [ground + "*"])
     row.build(counts, instances)
     return row
 

@@ -289,9 +289,10 @@ halves cannot serve both ports: with 62 fingers instead of 59, the largest step 
 Attempt 3 gave port B's amplifier the bitline load of port A's instead of its length of wire. Its
 bitlines carry 19.4 and 19.0 fF of drawn wiring against 10.9 and 11.1 fF on port A, so port B's
 capacitors went from 4 to 2.6 um wide (2.6 by 2.2 um), drawn as their own thick-oxide devices beside
-port A's pair. On copies of the extracted netlist with only those two widths changed, trimdac at ff
-printed port B's largest step as 3.04 mV at 3.1 um and 2.91 mV at 2.6 um, with +33.2 mV at sf. On
-the redrawn column (`signoff sim signoff/fiedux.toml trimdac` at all five corners, extracted) the
+port A's pair. Drawn as separate PCells 0.6 um apart, they first failed the kit's TGO.e (ThickGateOx
+space 0.86 um, merge if less), so one ThickGateOx region now covers the whole row. On copies of the
+extracted netlist with only those two widths changed, trimdac at ff printed port B's largest step
+as 3.04 mV at 3.1 um and 2.91 mV at 2.6 um, with +33.2 mV at sf. On the redrawn column (`signoff sim signoff/fiedux.toml trimdac` at all five corners, extracted) the
 largest step is 2.95 mV (port A) and 2.90 mV (port B) at ff, and the smallest range +33.1 mV (port
 B, sf); colrd.toml's trimdac printed 2.95 mV at ff with bcs wires. Both rows are met there, by 2 %.
 At the crossing of ff, 1.32 V and -40 C the step is 3.05 mV (section 16).
