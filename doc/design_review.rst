@@ -355,7 +355,7 @@ which is not built yet, and are covered by the next step's logic work.
      - The access bench runs 8 cycles at reltol 1e-3, trimdac starts each code's bisection from a
        prediction, and the trim benches start their operating points with gmin stepping. No
        locked row, corner or sample count was reduced.
-     - The clean-clone `.ci/run` at b032e78: 11,884 core-seconds, with each bench's runs and run
+     - The clean-clone `.ci/run` at 6e52661: 12,116 core-seconds, with each bench's runs and run
        time in the README, section 6. The aim of 10,800 is listed as ci-time-aim.
    * - 13
      - The trim logic's clock, at 250 MHz on about 200 flip-flops, would spend most of the power

@@ -40,7 +40,9 @@ the benches drive the trim inputs from kit buffers.
 
 Every figure in this section was printed by one run: `.ci/run` (pytest, the drawing and its
 extraction, then `signoff run` on `signoff/fiedux.toml` and on `signoff/colrd.toml`) on a clean clone
-of commit b032e78 with an empty HOME, on 2026-12-26. It exited 0. `signoff/fiedux.toml` ended
+of commit 6e52661 with an empty HOME, on 2026-12-26. It exited 0, and printed the same figures as
+the clean-clone run at b032e78 before it, which differed only in comments and in the drawing
+script's form. `signoff/fiedux.toml` ended
 SIGNOFF OPEN, which is not a sign-off: only SIGNOFF PASS is signed off, and OPEN means that every
 row that missed is listed, with its reason, in `signoff/pending`. `signoff/colrd.toml`, the drawn
 column alone, ended SIGNOFF PASS.
@@ -195,33 +197,32 @@ netlists and decks again, `make bench BENCH=access CORNER=ss` runs one bench at 
 
 ## 6. Simulation Time
 
-The whole-macro decks and the access deck run at reltol 1e-3, and the trim benches at the
+The generated decks (whole macro and access) run at reltol 1e-3, and the trim benches at the
 configuration's 1e-4, each on one ngspice thread. The trim benches start each operating point with
 gmin stepping (noopiter), because the plain Newton iterations always failed there. The table
-gives each bench's runs and run time in the clean-clone `.ci/run` of section 2, on commit b032e78.
-Run times are taken from the times of each run's deck and log. `make crossings` shared the machine
-for most of that run, with two ngspice runs of its own, so each run time is an upper bound of the
-run's core-seconds, and their sum (13,324 s) exceeds the CPU time that the run used.
+gives each bench's runs and run time in the clean-clone `.ci/run` of section 2, on commit 6e52661,
+with nothing else on the machine. Run times are taken from the times of each run's deck and log,
+and each run is one single-threaded ngspice process, so they stand for its core-seconds.
 
 | Configuration | Bench | Runs | Run time (s) |
 |---|---|---|---|
-| fiedux | rw | 6 | 3,298 |
-| fiedux | march | 1 | 1,509 |
-| fiedux | access (8 cycles) | 5 | 2,036 |
-| fiedux | trim | 90 | 3,549 |
-| fiedux | trimdac | 5 | 943 |
-| fiedux | tm | 5 | 1,140 |
-| fiedux | power, leak, snm | 32 | 307 |
-| colrd | trimdac | 3 | 541 |
+| fiedux | rw | 6 | 2,660 |
+| fiedux | march | 1 | 1,346 |
+| fiedux | access (8 cycles) | 5 | 1,598 |
+| fiedux | trim | 90 | 3,367 |
+| fiedux | trimdac | 5 | 973 |
+| fiedux | tm | 5 | 1,191 |
+| fiedux | power, leak, snm | 32 | 311 |
+| colrd | trimdac | 3 | 619 |
 | both | DRC, LVS, extraction and the two faults | | about 25 |
 
-That run of `.ci/run` took 31 minutes 46 seconds on 8 cores and 11,884 core-seconds of CPU (user
-and system time, as `/usr/bin/time` printed it), within the 12,600 core-seconds that a two-core
-machine allows and over the aim of 10,800. The last clean run with nothing else on the machine, at
-commit ccd1d7d before the access deck moved to reltol 1e-3 and the trim benches to noopiter, took
-12,576 core-seconds. The model, the trim logic and its flow are not built yet and will add to it.
-The access bench runs 8 cycles instead of 11.55, and trimdac starts each code's search from the
-prediction of the two codes before it.
+The benches add up to about 12,090 s. That run of `.ci/run` took 29 minutes 36 seconds on 8 cores
+and 12,116 core-seconds of CPU (user and system time, as `/usr/bin/time` printed it), within the
+12,600 core-seconds that a two-core machine allows and over the aim of 10,800. The run before it at
+ccd1d7d, before the access deck moved to reltol 1e-3 and the trim benches to noopiter, took 12,576.
+The model, the trim logic and its flow are not built yet and will add to it. The access bench runs
+8 cycles instead of 11.55, and trimdac starts each code's search from the prediction of the two
+codes before it.
 
 ## 7. Contents
 
