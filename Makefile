@@ -6,7 +6,7 @@ CONFIGS := signoff/fiedux.toml signoff/colrd.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all netlists sim bench test pytest signoff corners clean
+.PHONY: all netlists sim bench test pytest signoff corners clean model plots
 
 all: netlists
 
@@ -17,6 +17,7 @@ netlists:
 	$(PYTHON) spice/gen_array.py
 	$(PYTHON) spice/gen_fiedux.py
 	$(PYTHON) benches/gen_benches.py
+	$(PYTHON) benches/gen_model.py
 
 # ---------------------------------------------------------------------------
 # Main job: write-then-read bench at typical
@@ -74,3 +75,22 @@ crossings: extracted
 	mkdir -p build/crossings-inputs
 	sha256sum benches/snm.sp benches/access.sp benches/trimdac.sp spice/*.spice > build/crossings-inputs/sha256
 	signoff run crossings/crossings.toml --release -j 2 --out build/crossings
+
+# ---------------------------------------------------------------------------
+# Model bench, outside CI
+# ---------------------------------------------------------------------------
+# Every corner and both samples of model_agreement. Its ten runs do not fit in CI's time with the
+# rest of the sign-off, so signoff/model.toml holds the bench alone.
+model: extracted
+	signoff sim signoff/model.toml model -j 2 --out build/model
+
+# ---------------------------------------------------------------------------
+# Datasheet plots from named runs
+# ---------------------------------------------------------------------------
+plots: extracted
+	signoff sim $(CONFIG) trimdac --corner tt,ss,ff -j 3 --out build/plots/trimdac
+	signoff sim $(CONFIG) trim --corner tt -j 2 --out build/plots/trim
+	signoff sim $(CONFIG) access --corner ss --out build/plots/access
+	$(PYTHON) doc/plots/trim_transfer.py build/plots/trimdac doc/trim_transfer.png
+	$(PYTHON) doc/plots/offsets.py build/plots/trim doc/offsets.png
+	$(PYTHON) doc/plots/read_waveform.py build/plots/access doc/read_waveform.png

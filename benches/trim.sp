@@ -104,8 +104,9 @@ let firea = 1
 let fireb = 1
 let window = 0.003
 * The raw threshold is bisected over +-0.25 V of plate step (about +-25 mV on
-* the bitlines, three to four raw sigmas) in 9 trials, to the resolution that 10
-* trials over +-0.5 V gave; one outside is bisected again over the whole range.
+* the bitlines, three to four raw sigmas) in 6 trials, to about 0.8 mV, which
+* adds under 0.1 mV to a sigma of 8 mV; one outside is bisected again over the
+* whole range. Only the stretch rows read the raw threshold.
 let rawspan = 0.25
 let wide = 2.0
 let trials = 10
@@ -168,7 +169,7 @@ while phase < 5
     alter vtm dc = 0
   end
   if phase = 0
-    let trials = 9
+    let trials = 6
     let loa = -rawspan
     let hia = rawspan
     let lob = -rawspan
