@@ -6,7 +6,7 @@ CONFIGS := signoff/fiedux.toml signoff/colrd.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all netlists sim bench test pytest signoff corners clean model plots
+.PHONY: all netlists sim bench test pytest signoff corners clean model tm-search plots
 
 all: netlists
 
@@ -77,12 +77,15 @@ crossings: extracted
 	signoff run crossings/crossings.toml --release -j 2 --out build/crossings
 
 # ---------------------------------------------------------------------------
-# Model bench, outside CI
+# Benches too long for CI
 # ---------------------------------------------------------------------------
-# Every corner and both samples of model_agreement. Its ten runs do not fit in CI's time with the
-# rest of the sign-off, so signoff/model.toml holds the bench alone.
+# Every corner and both samples of model_agreement, and the co-simulated test-mode search at the
+# corners of its row. CI's time does not hold them, so signoff/long.toml keeps them apart.
 model: extracted
-	signoff sim signoff/model.toml model -j 2 --out build/model
+	signoff sim signoff/long.toml model -j 2 --out build/model
+
+tm-search: extracted
+	signoff sim signoff/long.toml tm_search -j 3 --out build/tm-search
 
 # ---------------------------------------------------------------------------
 # Datasheet plots from named runs

@@ -6,6 +6,9 @@
 Reads the DOUT samples that a bench's measures printed into its log (LOG, or run.log in
 $SIGNOFF_DIR) and prints `errors = N`, the samples that are not at the expected level.
 A sample counts as a 1 above 80% of vdd and as a 0 below 20%; anything between is wrong.
+
+A line 'name low high corner' holds the figure name within low to high at that corner
+($SIGNOFF_CORNER). A figure that has such lines must have one for the corner that runs.
 """
 
 import math
@@ -27,7 +30,7 @@ def read_expected(text):
     expected = {}
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split("#", 1)[0].split()
-        if not words or words == ["sample", "expected"]:
+        if not words or words == ["sample", "expected"] or len(words) == 4:
             continue
         if len(words) != 2 or words[1] not in ("0", "1"):
             raise ReadoutError(f"expected data line {number} is not 'name 0|1': {line.strip()}")
@@ -37,6 +40,37 @@ def read_expected(text):
     if not expected:
         raise ReadoutError("the expected data holds no sample")
     return expected
+
+
+def read_bands(text, corner):
+    """{figure: (low, high)} at corner from 'name low high corner' lines."""
+    bands, named = {}, set()
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if len(words) != 4:
+            continue
+        try:
+            low, high = float(words[1]), float(words[2])
+        except ValueError:
+            raise ReadoutError(f"band line {number} is not 'name low high corner': {line.strip()}") from None
+        if not low <= high:
+            raise ReadoutError(f"band line {number} has its low end above its high end")
+        name = words[0].lower()
+        named.add(name)
+        if words[3] == corner:
+            if name in bands:
+                raise ReadoutError(f"figure {words[0]} has two bands at {corner}")
+            bands[name] = (low, high)
+    unbanded = sorted(named - set(bands))
+    if unbanded:
+        raise ReadoutError(f"figure {unbanded[0]} has no band at corner {corner}")
+    return bands
+
+
+def out_of_band(bands, values):
+    """[(name, value, low, high)] of the figures outside their bands, in name order."""
+    return [(name, values[name], low, high) for name, (low, high) in sorted(bands.items())
+            if not low <= values[name] <= high]
 
 
 def read_samples(text, names):
@@ -76,18 +110,24 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        expected = read_expected(Path(argv[1]).read_text())
+        text = Path(argv[1]).read_text()
+        expected = read_expected(text)
+        bands = read_bands(text, os.environ.get("SIGNOFF_CORNER", ""))
         log = Path(argv[2]) if len(argv) == 3 else Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        volts = read_samples(log.read_text(errors="replace"), expected)
+        log_text = log.read_text(errors="replace")
+        volts = read_samples(log_text, expected)
         vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
         wrong = wrong_samples(expected, volts, vdd)
+        outside = out_of_band(bands, read_samples(log_text, bands)) if bands else []
     except (OSError, KeyError, ValueError, ReadoutError) as problem:
         print(f"readout failed: {problem}", file=sys.stderr)
         return 1
     for name, value, bit in wrong:
         print(f"wrong sample {name} at {value:.3f} V, expected {bit}")
-    print(f"samples = {len(expected)}")
-    print(f"errors = {len(wrong)}")
+    for name, value, low, high in outside:
+        print(f"figure {name} = {value:g} lies outside {low:g} to {high:g}")
+    print(f"samples = {len(expected) + len(bands)}")
+    print(f"errors = {len(wrong) + len(outside)}")
     return 0
 
 

@@ -105,3 +105,34 @@ def test_access_deck_prints_its_figures():
             assert f".meas tran {figure}_{port}{cycle} " in deck
     for figure in ("t_access_ns", "t_sae_ns", "bl_split_mv", "cell_high_min_v", "cell_trip_v", "cell_margin_mv"):
         assert f".meas tran {figure} " in deck
+
+
+# ---------------------------------------------------------------------------
+# Co-simulated trim logic
+# ---------------------------------------------------------------------------
+def test_logic_nets_fill_the_wrapper_ports():
+    import re
+
+    sys.path.insert(0, str(ROOT / "benches"))
+    import gen_benches
+
+    text = (ROOT / "benches/tm_logic.sv").read_text()
+    widths = {"input": 0, "output": 0}
+    for direction, high, low in re.findall(r"(input|output)\s+logic\s+\[(\d+):(\d+)\]", text):
+        assert int(high) - int(low) < 32, "ivlng carries no port wider than 32 bits"
+        widths[direction] += int(high) - int(low) + 1
+    inputs, outputs = gen_benches.logic_nets()
+    assert (len(inputs), len(outputs)) == (widths["input"], widths["output"]) == (57, 177)
+    assert inputs[:3] == ["clkb", "tm", "rstn"] and inputs[25] == "qb15" and inputs[-1] == "qa0"
+    assert outputs[0] == "tra6_1" and outputs[31] == "tra0_0" and outputs[32] == "tra12_3"
+    assert outputs[-17:-15] == ["tsel", "tword15"] and outputs[-1] == "tword0"
+
+
+def test_trim_pins_follow_the_register_map():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import gen_benches
+
+    assert gen_benches.trim_pin(0) == "tra0_0"
+    assert gen_benches.trim_pin(79) == "tra15_4"
+    assert gen_benches.trim_pin(80) == "trb0_0"
+    assert gen_benches.trim_pin(159) == "trb15_4"
