@@ -55,7 +55,7 @@ def buffered(pin, text, cell="sg13g2_buf_1"):
 FIRST_NS = 1.0             # first rising edge, after the operating point with the clock low
 PERIOD_NS = 4.0            # high 2.0 ns, low 2.0 ns; with 1.0 ns low the bitlines kept mV of the cycle before
 HIGH_NS = 2.0
-DECIDED_NS = 2.3           # latched decisions read this long after the edge
+DECIDED_NS = 3.5           # latched decisions read late in the low phase, after a slow decision at ss
 UPDATE_NS = (2.6, 3.3)     # integrator step, inside the low phase
 SEARCH_CYCLES = 4          # the die's bisection, to about 5 mV
 STEP_CYCLES = 5            # the step deck's, to about 2.7 mV at each code
@@ -220,10 +220,9 @@ def die_measures(columns=BITS, cells=True, codes=(0,), cycles=SEARCH_CYCLES):
             if cells:
                 out.append(f".meas tran latch{name} trig {decided} val={{vdd/2}} rise=1 td={base:.4g}n "
                            f"targ v(dout{port}{column}) val={{vdd/2}} cross=1 td={base:.4g}n")
-    if cells:
-        for port in PORTS:
-            out.append(f".meas tran sae_{port} trig v(clk) val={{vdd/2}} rise=1 td={edge(0) - 0.5:.4g}n "
-                       f"targ v(sae{port}) val={{vdd/2}} rise=1 td={edge(0) - 0.3:.4g}n")
+    for port in PORTS:
+        out.append(f".meas tran sae_{port} trig v(clk) val={{vdd/2}} rise=1 td={edge(0) - 0.5:.4g}n "
+                   f"targ v(sae{port}) val={{vdd/2}} rise=1 td={edge(0) - 0.3:.4g}n")
     return out, edge(count - 1) + PERIOD_NS - 1.0
 
 

@@ -395,3 +395,81 @@ which is not built yet, and are covered by the next step's logic work.
        trip point. The margin is at least 553 mV at the corners and 555 mV at the crossings, over
        the 150 mV that would make the wordline fall when the amplifiers fire, so the wordline stays.
      - access at every corner (README, section 2.1) and at every crossing (README, section 3).
+
+7. Review of the Test-Mode Logic, the Model Bench and the Second Fault
+=====================================================================
+
+The changes of this step to the plan were reviewed by a reviewer who read only the specification,
+the plan and a list of the changes: the test-mode clock, the logic's timing constraints, the output
+latches at power-up, the model bench's three decks and its place outside CI, the co-simulated
+test-mode search and the second planted circuit fault. The table gives each case that the reviewer
+showed, with the fix or the reason for none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 18
+     - The model bench's ten runs and the co-simulated search run outside CI, so CI does not make
+       the model's parameters at each corner, and CI was at its time limit before them.
+     - High
+     - No fix in this step. A model run takes 320 to 400 core-seconds and the co-simulated search
+       554 to 631 at tt, and CI without them is near its 12,600 core-seconds. Both rows stay on the
+       pending list until a cheaper bench fits.
+     - make model and make tm-search, recorded in the README; model_agreement, tm-search-in-ci and
+       model-run-time on the pending list.
+   * - 19
+     - The trim word may settle 3.0 ns after the edge, which with the selector and driver could
+       leave DOUTB past a read's 3.5 ns.
+     - Medium
+     - None needed by the figures: the co-simulated search checks DOUTB at 3.5 ns at tt, ss and ff,
+       and the routed word's own delay is timed in the flow against the same 3.0 ns.
+     - tm_search at tt, ss and ff; flow_slack_slow.
+   * - 20
+     - The co-simulation's bridges are ideal sources into the analog blocks, and the decisions see
+       no flip-flop input load.
+     - Medium
+     - Every output of the logic reaches its macro pin through a kit sg13g2_buf_1, as the bench
+       buffers did. The decisions still see only the bridge, which is listed.
+     - tm_search; tm-search-decision-load on the pending list.
+   * - 21
+     - DOUT has no defined state at power-up, and RSTN does not clear the output latches.
+     - Medium
+     - The datasheet states that DOUT is undefined until a port's first read. Every bench starts
+       the output latches from stated states, and the model bench's read starts each latch against
+       the data that it reads.
+     - model_tran's start states; the logic bench's reset test, which checks outputs after two
+       test-mode cycles.
+   * - 22
+     - A weaker cell barely moves the model's access time, so the second fault may not move a model
+       figure, and bl_split at ss may not catch it.
+     - Medium
+     - The fault lowers port A's read current from 39.2 to 24.2 uA at ss, which moved the split at ss
+       from 130 to 78.5 mV on a patched copy (access at ss), and with it the model's bitline split.
+       The cellread bench catches it against 30 uA, the current that gives bl_split's 100 mV.
+     - The fault bitcell_access_long, caught by cell_read_current.
+   * - 23
+     - The die deck's thresholds could be taken in TM, with the half step switched in, or lost to
+       precharge.
+     - Low
+     - The bisection reads row 0, which has no cells in the die deck, with TM low, so the thresholds
+       are a read's. The plates step as precharge lets go (Fiedux Design Failures, section 23).
+       Four steps over +-43 mV leave each threshold within about 2.7 mV.
+     - make model.
+   * - 24
+     - A second clock-gate cell on the pin registers would toggle outside TM without being on the
+       power bench.
+     - Low
+     - The power bench carries every clock-gate cell that the logic holds.
+     - power at tt.
+   * - 25
+     - TM drives the clock gate's enable, and a TM change at a CLKB rising edge could pass a runt
+       clock.
+     - Low
+     - The datasheet states that TM changes only while CLKB is low.
+     - Datasheet, section 4.1.

@@ -76,28 +76,42 @@ def need(values, name):
 # ---------------------------------------------------------------------------
 # Characterisation
 # ---------------------------------------------------------------------------
-def threshold(splits, decisions, vdd):
+def threshold(splits, decisions, vdd, undecided=()):
     """The split (V) at which an amplifier turns over, from the bisection's cycles: between the
-    largest split that gave a 0 and the smallest that gave a 1."""
+    largest split that gave a 0 and the smallest that gave a 1. A cycle in which the amplifier did
+    not decide within the high phase left its latch as it was, so it counts only as a split close to
+    the threshold, and the mean of such splits inside the bracket is taken where there are any."""
     ones = [split for split, decision in zip(splits, decisions) if decision > vdd / 2]
     zeros = [split for split, decision in zip(splits, decisions) if decision <= vdd / 2]
-    if not ones or not zeros:
-        raise ModelError("a threshold lies outside the bisection's window")
-    low, high = max(zeros), min(ones)
-    if low > high:
+    low = max(zeros) if zeros else None
+    high = min(ones) if ones else None
+    if low is not None and high is not None and low > high:
         raise ModelError(f"the decisions are not monotonic in the split ({low * 1e3:.2f} mV gave 0, "
                          f"{high * 1e3:.2f} mV gave 1)")
+    near = [split for split in undecided if (low is None or split > low) and (high is None or split < high)]
+    if near:
+        return sum(near) / len(near)
+    if low is None or high is None:
+        raise ModelError("a threshold lies outside the bisection's window")
     return 0.5 * (low + high)
 
 
-def thresholds(values, amplifiers, cycles, vdd):
-    """{amplifier: threshold in V} over the given cycles."""
+def thresholds(values, amplifiers, cycles, vdd, window=None):
+    """{amplifier: threshold in V} over the given cycles. With window (ns from sense enable to the
+    falling edge), a cycle whose resolution took longer, or that gave none, counts as undecided."""
     found = {}
     for index in amplifiers:
-        splits = [need(values, f"split{index}_{cycle}") for cycle in cycles]
-        decisions = [need(values, f"decision{index}_{cycle}") for cycle in cycles]
+        splits, decisions, undecided = [], [], []
+        for cycle in cycles:
+            split = need(values, f"split{index}_{cycle}")
+            resolve = values.get(f"resolve{index}_{cycle}")
+            if window is not None and (resolve is None or resolve * 1e9 > window):
+                undecided.append(split)
+            else:
+                splits.append(split)
+                decisions.append(need(values, f"decision{index}_{cycle}"))
         try:
-            found[index] = threshold(splits, decisions, vdd)
+            found[index] = threshold(splits, decisions, vdd, undecided)
         except ModelError as error:
             raise ModelError(f"amplifier {index}: {error}") from None
     return found
@@ -124,8 +138,11 @@ def fit_resolution(points):
 def characterise(die, step, vdd, corner):
     """The model's parameters from the die and step decks' measures."""
     final, search = 0, range(1, 1 + SEARCH_CYCLES)
-    offsets = thresholds(die, range(AMPLIFIERS), search, vdd)
     params = {"corner": corner, "tck_ns": TCK_NS}
+    offsets = {}
+    for number, port in enumerate(PORTS):
+        window = HIGH_NS - need(die, f"sae_{port}") * 1e9
+        offsets |= thresholds(die, range(number * COLUMNS, (number + 1) * COLUMNS), search, vdd, window)
 
     for number, port in enumerate(PORTS):
         members = range(number * COLUMNS, (number + 1) * COLUMNS)
@@ -162,8 +179,9 @@ def characterise(die, step, vdd, corner):
         # threshold against code on the step deck's column
         low_code, high_code = STEP_CODES
         amplifier = number * COLUMNS    # the step deck holds column 0 alone
-        low = thresholds(step, [amplifier], range(STEP_CYCLES), vdd)[amplifier]
-        high = thresholds(step, [amplifier], range(STEP_CYCLES, 2 * STEP_CYCLES), vdd)[amplifier]
+        window = HIGH_NS - need(step, f"sae_{port}") * 1e9
+        low = thresholds(step, [amplifier], range(STEP_CYCLES), vdd, window)[amplifier]
+        high = thresholds(step, [amplifier], range(STEP_CYCLES, 2 * STEP_CYCLES), vdd, window)[amplifier]
         params[f"trim_step_{port}_mv"] = (high - low) / (high_code - low_code) * 1e3
         if params[f"trim_step_{port}_mv"] <= 0:
             raise ModelError(f"port {port}'s threshold does not rise with the trim code")

@@ -47,7 +47,7 @@ def synthetic(offsets, sae=(0.9, 0.95), latch=(0.25, 0.30), split=0.2, step_mv=(
             if volts > 2:
                 die[f"resolve{index}_{cycle}"] = resolve_ns(volts) * 1e-9
     die["sae_a"], die["sae_b"] = sae[0] * 1e-9, sae[1] * 1e-9
-    step = {}
+    step = {"sae_a": sae[0] * 1e-9, "sae_b": sae[1] * 1e-9}
     for number, amplifier in enumerate((0, model.COLUMNS)):
         cycle = 0
         for code in model.STEP_CODES:
@@ -56,6 +56,7 @@ def synthetic(offsets, sae=(0.9, 0.95), latch=(0.25, 0.30), split=0.2, step_mv=(
             for level, decision in zip(splits, decisions):
                 step[f"split{amplifier}_{cycle}"] = level
                 step[f"decision{amplifier}_{cycle}"] = decision
+                step[f"resolve{amplifier}_{cycle}"] = 0.5e-9
                 cycle += 1
     return die, step
 
@@ -93,6 +94,20 @@ def test_characterise_known_answer():
     for index, offset in enumerate(OFFSETS):
         name = f"offset_{'ab'[index // 16]}{index % 16}_mv"
         assert params[name] == pytest.approx(offset * 1e3, abs=43 / 2 ** model.SEARCH_CYCLES)
+
+
+def test_undecided_cycle_counts_as_near_the_threshold():
+    splits, decisions = [0.0, 0.020, 0.010], [0.0, VDD, 0.0]
+    assert model.threshold(splits, decisions, VDD, undecided=[0.0149]) == pytest.approx(0.0149)
+    assert model.threshold(splits, decisions, VDD, undecided=[0.030]) == pytest.approx(0.015)
+
+
+def test_slow_cycle_is_taken_as_undecided():
+    values = {"split0_1": 0.0, "decision0_1": 0.0, "resolve0_1": 0.5e-9,
+              "split0_2": 0.020, "decision0_2": VDD, "resolve0_2": 0.5e-9,
+              "split0_3": 0.012, "decision0_3": 0.0, "resolve0_3": 1.5e-9}
+    assert model.thresholds(values, [0], [1, 2, 3], VDD, window=1.0)[0] == pytest.approx(0.012)
+    assert model.thresholds(values, [0], [1, 2, 3], VDD)[0] == pytest.approx(0.016)
 
 
 # ---------------------------------------------------------------------------

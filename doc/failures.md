@@ -379,3 +379,51 @@ iterations. Put in the configurations' options, noopiter also reached the whole-
 start from .ic states with uic: the tm bench at ss (on the trial column of section 18 with Metal5
 trunks) then ended with every cell of row 5 at 1.08 V, where its start states put half of them at
 0 V and no wordline rose; without noopiter the same deck on the column as kept held them. noopiter is set in trim.sp and trimdac.sp only.
+
+## 22. Operating Point of the Model's Die Deck
+
+The die deck holds both ports' ctrl, row 15 and the 16 extracted columns with their output latches,
+and an integrator for each amplifier whose current follows the sign of its latch, so that one
+transient bisects all 32 thresholds. Its operating point failed gmin stepping and fell back to
+source stepping (70 to 100 s) as often as not at typical: with the integrator's current a step
+function of the latch, a tanh of it, or a B-source in between alike. Without the integrators it
+converged (30 s). The model bench now finds the operating point on a copy of the deck without the
+integrators, from a transient of 1 ps so that the start states hold (a plain op ignores .ic), and
+gives its node voltages to the full deck as node sets, whose plain Newton iterations then converge
+at once. An XSPICE integrator in place of the capacitor crashed ngspice ("corrupted size vs.
+prev_size") during gmin stepping.
+
+## 23. Plates Stepped Under Precharge
+
+The first bisection stepped the plates 0.35 ns after the clock edge, before ctrl released
+precharge, so precharge restored the bitlines and the amplifiers saw a few mV of what was asked (a
+gain of 8 mV per V, where 50 mV per V was expected, and of the wrong sign). The plates now follow
+the port's precharge signal through a tanh, stepping as it lets go and returning as it takes the
+bitlines again. With a low phase of 1.0 ns the bitlines then kept several mV of the previous
+cycle's decision, so a bisection cycle is 4 ns with a 2 ns low phase, as in a read.
+
+## 24. Model Bench Time
+
+One model bench run took 320 to 400 core-seconds (the die deck's operating point about 60 s, the
+die deck 140 s, the step deck 35 s, the critical path on one read cycle 50 to 80 s), against a plan
+of 250, and the ten runs of model_agreement did not fit in CI's 12,600 core-seconds with the rest
+of the sign-off. The critical path went from two cycles to one (82 to about 50 s), and the die's
+bisection from five steps to four. The bench runs outside CI in make model, and the pending list
+keeps the row open.
+
+## 25. Co-simulation Ports Wider Than 32 Bits
+
+ngspice's Icarus shim carries each port of the co-simulated module in one 32-bit word. A wrapper
+with one 57-bit input and one 177-bit output stalled ngspice, and the same logic with every port at
+most 32 bits wide ran correctly. The wrapper now has two inputs and six outputs in a fixed order,
+and a test checks the bench's net lists against it.
+
+## 26. Planted Fault Not Seen by the Read SNM
+
+A second circuit fault was to widen port A's access device, which raises the model's bitline split
+and lowers the cell ratio. The read SNM with both wordlines on still passed: 80.9 mV at 0.30 um and
+60.8 mV at 0.45 um (snm at fs, 30 samples, against 60 mV). The fault kept is the access device at
+the pull-up's length (0.40 um), which lowers port A's read current from 39.2 to 24.2 uA at ss and
+the split at ss from 130 to 78.5 mV (access at ss, patched copy). It is caught by the cell's read
+current on the cellread bench, a single operating point, in place of bl_split, which would rerun
+the access deck at ss in every CI run.
