@@ -58,8 +58,9 @@ HIGH_NS = 2.0
 DECIDED_NS = 3.5           # latched decisions read late in the low phase, after a slow decision at ss
 UPDATE_NS = (2.6, 3.3)     # integrator step, inside the low phase
 SEARCH_CYCLES = 4          # the die's bisection, to about 5 mV
-STEP_CYCLES = 5            # the step deck's, to about 2.7 mV at each code
-SPAN = 0.8                 # plate window +-0.8 V, about +-43 mV on the bitlines
+STEP_CYCLES = 6            # the step deck's, to about 2 mV at each code
+SPAN = 0.8                 # the die's plate window, +-0.8 V or about +-43 mV on the bitlines
+STEP_SPAN = 1.2            # the step deck's, +-65 mV, for an offset of 4 sigma 6 codes away
 
 
 def edge(cycle):
@@ -87,13 +88,13 @@ def read_data(column):
     return 1
 
 
-def search_netlist(phases):
+def search_netlist(phases, span=SPAN):
     """Integrator steps, the clearing of the integrators between phases, and the search window,
     which switches while precharge is on. The last cycle of a phase needs no step, which leaves its
     low phase free for the clearing."""
     width = UPDATE_NS[1] - UPDATE_NS[0] - 0.05
     stepped = [cycle for phase in phases for cycle in phase[:-1]]
-    steps = [SPAN / 2 ** (phase.index(cycle) + 1) / (width * 1e-9)
+    steps = [span / 2 ** (phase.index(cycle) + 1) / (width * 1e-9)
              for phase in phases for cycle in phase[:-1]]
     switch = PERIOD_NS - 0.5
     first, last = phases[0][0], phases[-1][-1]
@@ -127,7 +128,7 @@ def code_sources(codes, first, cycles):
     return out
 
 
-def die_netlist(columns=BITS, cells=True, codes=(0,), cycles=SEARCH_CYCLES):
+def die_netlist(columns=BITS, cells=True, codes=(0,), cycles=SEARCH_CYCLES, span=SPAN):
     first = 1 if cells else 0
     phases = phases_of(codes, first, cycles)
     out = ["* clock on both ports, row 15 read first, row 0 while searching"]
@@ -141,7 +142,7 @@ def die_netlist(columns=BITS, cells=True, codes=(0,), cycles=SEARCH_CYCLES):
             out += buffered(f"a{bit}", "0")
     out += code_sources(codes, first, cycles)
     out += ["vzero zero 0 0", ""]
-    out += search_netlist(phases) + [""]
+    out += search_netlist(phases, span) + [""]
 
     for port in PORTS:
         out += [f"* port {port.upper()} control, decoders and wire as in the critical path",
@@ -223,7 +224,7 @@ def die_measures(columns=BITS, cells=True, codes=(0,), cycles=SEARCH_CYCLES):
     for port in PORTS:
         out.append(f".meas tran sae_{port} trig v(clk) val={{vdd/2}} rise=1 td={edge(0) - 0.5:.4g}n "
                    f"targ v(sae{port}) val={{vdd/2}} rise=1 td={edge(0) - 0.3:.4g}n")
-    return out, edge(count - 1) + PERIOD_NS - 1.0
+    return out, edge(count - 1) + DECIDED_NS + 0.1
 
 
 STEP_CODES = (-6, 6)
@@ -231,7 +232,7 @@ STEP_CODES = (-6, 6)
 
 def step_deck():
     body = banner("model_step", "one column's thresholds at two trim codes")
-    body += die_netlist(1, False, STEP_CODES, STEP_CYCLES)
+    body += die_netlist(1, False, STEP_CODES, STEP_CYCLES, STEP_SPAN)
     measures, stop = die_measures(1, False, STEP_CODES, STEP_CYCLES)
     body += measures
     body += ["", ".option noopiter", *benches.TOLERANCE, f".tran 20p {stop:.4g}n 0 100p", ".end"]

@@ -26,7 +26,7 @@ AMPLIFIERS = 32
 COLUMNS = 16
 PORTS = "ab"
 SEARCH_CYCLES = 4
-STEP_CYCLES = 5
+STEP_CYCLES = 6
 STEP_CODES = (-6, 6)
 TCK_NS = 4.0
 HIGH_NS = 2.0             # high phase of the characterisation clock
@@ -117,22 +117,25 @@ def thresholds(values, amplifiers, cycles, vdd, window=None):
     return found
 
 
-def fit_resolution(points):
-    """(t100, tau) in ns of t = t100 + tau ln(100 mV / |v|), least squares over (|v| mV, t ns)."""
-    points = [(volts, time) for volts, time in points if volts >= SMALLEST_MV]
-    if len(points) < 2:
-        raise ModelError("fewer than two resolution points to fit")
-    xs = [math.log(100.0 / volts) for volts, _ in points]
-    ys = [time for _, time in points]
+def fit_resolution(large, small):
+    """(t100, tau) in ns of t = t100 + tau ln(100 mV / |v|) from (|v| mV, t ns) points: tau is the
+    least-squares slope of the small-signal points near the threshold, and t100 puts the line
+    through the mean of the large-signal points of the read, whose split the model decides on."""
+    small = [(volts, time) for volts, time in small if volts >= SMALLEST_MV]
+    if len(small) < 2 or not large:
+        raise ModelError("too few resolution points to fit")
+    xs = [math.log(100.0 / volts) for volts, _ in small]
+    ys = [time for _, time in small]
     mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
     spread = sum((x - mean_x) ** 2 for x in xs)
     if spread <= 0:
         raise ModelError("the resolution points all have the same input")
     tau = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
-    t100 = mean_y - tau * mean_x
     if tau < 0:
         raise ModelError(f"the resolution time falls as the input falls (tau {tau:.4f} ns)")
-    return t100, tau
+    read_x = sum(math.log(100.0 / volts) for volts, _ in large) / len(large)
+    read_t = sum(time for _, time in large) / len(large)
+    return read_t - tau * read_x, tau
 
 
 def characterise(die, step, vdd, corner):
@@ -150,7 +153,7 @@ def characterise(die, step, vdd, corner):
 
         # Resolution from the read and every search cycle decided within the high phase. The
         # latch and driver time is taken wherever the latch turned over, in either direction.
-        points, latches, splits = [], [], []
+        large, small, latches, splits = [], [], [], []
         for index in members:
             before = 0.0
             for cycle in [final, *search]:
@@ -160,17 +163,17 @@ def characterise(die, step, vdd, corner):
                 if cycle == final:
                     if not decision:
                         raise ModelError(f"amplifier {index} read a 0 from a row of ones")
-                    points.append((volts, need(die, name) * 1e9))
+                    large.append((volts, need(die, name) * 1e9))
                     latches.append(need(die, f"latch{index}_{cycle}") * 1e9)
                 else:
                     if name in die and die[name] * 1e9 < HIGH_NS - params[f"t_clk_sae_{port}_ns"]:
-                        points.append((volts, die[name] * 1e9))
+                        small.append((volts, die[name] * 1e9))
                     latch = die.get(f"latch{index}_{cycle}")
                     if decision != before and latch is not None and latch * 1e9 < HIGH_NS:
                         latches.append(latch * 1e9)
                 before = decision
             splits.append(abs(need(die, f"split{index}_{final}")) * 1e3)
-        t100, tau = fit_resolution(points)
+        t100, tau = fit_resolution(large, small)
         params[f"resolve_t100_{port}_ns"] = t100
         params[f"resolve_tau_{port}_ns"] = tau
         params[f"t_out_{port}_ns"] = sum(latches) / len(latches)
@@ -266,8 +269,10 @@ def prepare(deck, folder, header, netlist):
     return path
 
 
-def ngspice(deck, folder, header, netlist):
+def ngspice(deck, folder, header, netlist, retry=False):
     path = prepare(deck, folder, header, netlist)
+    if retry:
+        path.write_text(path.read_text().replace(".option noopiter", ".option noopiter gmin=1e-10"))
     log = folder / f"{deck}.log"
     try:
         with open(log, "w") as output:
@@ -313,7 +318,11 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     try:
-        ngspice("model_die_op", folder, header, netlist)
+        try:
+            ngspice("model_die_op", folder, header, netlist)
+        except ModelError:
+            # Gmin and source stepping both failed on one ss sample; a larger gmin found the point.
+            ngspice("model_die_op", folder, header, netlist, retry=True)
         (folder / "die_nodeset.spice").write_text("\n".join(nodesets((folder / "die_op.txt").read_text())) + "\n")
         die, _ = measures(ngspice("model_die", folder, header, netlist))
         step, _ = measures(ngspice("model_step", folder, header, netlist))

@@ -73,10 +73,10 @@ def test_threshold_known_answer():
 
 
 def test_fit_known_answer():
-    points = [(volts, resolve_ns(volts)) for volts in (2, 5, 20, 150)]
-    t100, tau = model.fit_resolution(points)
-    assert t100 == pytest.approx(0.30, abs=1e-9)
+    small = [(volts, resolve_ns(volts)) for volts in (2, 5, 20)]
+    t100, tau = model.fit_resolution([(150, resolve_ns(150) + 0.05)], small)
     assert tau == pytest.approx(0.08, abs=1e-9)
+    assert t100 + tau * math.log(100 / 150) == pytest.approx(resolve_ns(150) + 0.05, abs=1e-9)
 
 
 def test_characterise_known_answer():
@@ -121,9 +121,14 @@ def test_swapped_decisions_fail():
 
 
 def test_falling_resolution_fails():
-    points = [(volts, -resolve_ns(volts)) for volts in (2, 5, 20, 150)]
+    small = [(volts, -resolve_ns(volts)) for volts in (2, 5, 20)]
     with pytest.raises(model.ModelError):
-        model.fit_resolution(points)
+        model.fit_resolution([(150, 0.3)], small)
+
+
+def test_fit_without_a_read_fails():
+    with pytest.raises(model.ModelError):
+        model.fit_resolution([], [(volts, resolve_ns(volts)) for volts in (2, 5, 20)])
 
 
 def test_trim_step_of_wrong_sign_fails():

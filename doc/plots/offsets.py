@@ -49,7 +49,7 @@ def main(run, out):
     axis.set_xlabel("Offset (mV)")
     axis.set_ylabel("Amplifiers")
     axis.legend(fontsize=8)
-    axis.set_title(f"Offset before and after trim, tt, extracted colrd (trim, {Path(run).name})", fontsize=9)
+    axis.set_title(f"Offset before and after trim, tt, extracted colrd (make plots: {run})", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
 

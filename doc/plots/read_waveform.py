@@ -62,7 +62,7 @@ def main(run, out):
     axis.set_ylabel("V")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, ncol=3)
-    axis.set_title(f"Read of a 1 on port A, ss, 1.08 V, extracted colrd (access, {Path(run).name})", fontsize=9)
+    axis.set_title(f"Read of a 1 on port A, ss, 1.08 V, extracted colrd (make plots: {run})", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
 

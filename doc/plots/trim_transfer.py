@@ -57,7 +57,7 @@ def main(run, out):
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("Threshold (mV)")
     axes[1].legend()
-    figure.suptitle(f"Trim transfer, extracted colrd (trimdac, {Path(run).name})", fontsize=9)
+    figure.suptitle(f"Trim transfer, extracted colrd (make plots: {run})", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
 
