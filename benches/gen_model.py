@@ -222,8 +222,10 @@ def die_measures(columns=BITS, cells=True, codes=(0,), cycles=SEARCH_CYCLES):
                 out.append(f".meas tran latch{name} trig {decided} val={{vdd/2}} rise=1 td={base:.4g}n "
                            f"targ v(dout{port}{column}) val={{vdd/2}} cross=1 td={base:.4g}n")
     for port in PORTS:
-        out.append(f".meas tran sae_{port} trig v(clk) val={{vdd/2}} rise=1 td={edge(0) - 0.5:.4g}n "
-                   f"targ v(sae{port}) val={{vdd/2}} rise=1 td={edge(0) - 0.3:.4g}n")
+        out += [f".meas tran sae_{port} trig v(clk) val={{vdd/2}} rise=1 td={edge(0) - 0.5:.4g}n "
+                f"targ v(sae{port}) val={{vdd/2}} rise=1 td={edge(0) - 0.3:.4g}n",
+                f".meas tran saefall_{port} trig v(clk) val={{vdd/2}} fall=1 td={edge(0):.4g}n "
+                f"targ v(sae{port}) val={{vdd/2}} fall=1 td={edge(0):.4g}n"]
     return out, edge(count - 1) + DECIDED_NS + 0.1
 
 

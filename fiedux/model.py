@@ -138,18 +138,23 @@ def fit_resolution(large, small):
     return read_t - tau * read_x, tau
 
 
+def window(values, port):
+    """ns from sense enable rising to sense enable falling, in which an amplifier must decide."""
+    return HIGH_NS + need(values, f"saefall_{port}") * 1e9 - need(values, f"sae_{port}") * 1e9
+
+
 def characterise(die, step, vdd, corner):
     """The model's parameters from the die and step decks' measures."""
     final, search = 0, range(1, 1 + SEARCH_CYCLES)
     params = {"corner": corner, "tck_ns": TCK_NS}
     offsets = {}
     for number, port in enumerate(PORTS):
-        window = HIGH_NS - need(die, f"sae_{port}") * 1e9
-        offsets |= thresholds(die, range(number * COLUMNS, (number + 1) * COLUMNS), search, vdd, window)
+        offsets |= thresholds(die, range(number * COLUMNS, (number + 1) * COLUMNS), search, vdd, window(die, port))
 
     for number, port in enumerate(PORTS):
         members = range(number * COLUMNS, (number + 1) * COLUMNS)
         params[f"t_clk_sae_{port}_ns"] = need(die, f"sae_{port}") * 1e9
+        params[f"t_sae_fall_{port}_ns"] = need(die, f"saefall_{port}") * 1e9
 
         # Resolution from the read and every search cycle decided within the high phase. The
         # latch and driver time is taken wherever the latch turned over, in either direction.
@@ -166,7 +171,7 @@ def characterise(die, step, vdd, corner):
                     large.append((volts, need(die, name) * 1e9))
                     latches.append(need(die, f"latch{index}_{cycle}") * 1e9)
                 else:
-                    if name in die and die[name] * 1e9 < HIGH_NS - params[f"t_clk_sae_{port}_ns"]:
+                    if name in die and die[name] * 1e9 < window(die, port):
                         small.append((volts, die[name] * 1e9))
                     latch = die.get(f"latch{index}_{cycle}")
                     if decision != before and latch is not None and latch * 1e9 < HIGH_NS:
@@ -182,9 +187,8 @@ def characterise(die, step, vdd, corner):
         # threshold against code on the step deck's column
         low_code, high_code = STEP_CODES
         amplifier = number * COLUMNS    # the step deck holds column 0 alone
-        window = HIGH_NS - need(step, f"sae_{port}") * 1e9
-        low = thresholds(step, [amplifier], range(STEP_CYCLES), vdd, window)[amplifier]
-        high = thresholds(step, [amplifier], range(STEP_CYCLES, 2 * STEP_CYCLES), vdd, window)[amplifier]
+        low = thresholds(step, [amplifier], range(STEP_CYCLES), vdd, window(step, port))[amplifier]
+        high = thresholds(step, [amplifier], range(STEP_CYCLES, 2 * STEP_CYCLES), vdd, window(step, port))[amplifier]
         params[f"trim_step_{port}_mv"] = (high - low) / (high_code - low_code) * 1e3
         if params[f"trim_step_{port}_mv"] <= 0:
             raise ModelError(f"port {port}'s threshold does not rise with the trim code")
@@ -272,7 +276,7 @@ def prepare(deck, folder, header, netlist):
 def ngspice(deck, folder, header, netlist, retry=False):
     path = prepare(deck, folder, header, netlist)
     if retry:
-        path.write_text(path.read_text().replace(".option noopiter", ".option noopiter gmin=1e-10"))
+        path.write_text(path.read_text().replace(".include die_nodeset.spice", ".option noopiter"))
     log = folder / f"{deck}.log"
     try:
         with open(log, "w") as output:
@@ -284,6 +288,13 @@ def ngspice(deck, folder, header, netlist, retry=False):
     if result.returncode != 0:
         raise ModelError(f"ngspice stopped on {deck} with exit {result.returncode}; see {log}")
     return text
+
+
+def operating_point(folder, header, netlist):
+    (folder / "die_op.txt").unlink(missing_ok=True)
+    text = ngspice("model_die_op", folder, header, netlist)
+    if "could not be simulated" in text or not (folder / "die_op.txt").exists():
+        raise ModelError("the die's operating point failed")
 
 
 def icarus(params, folder):
@@ -319,12 +330,14 @@ def main(argv=None):
     spiceinit(folder)
     try:
         try:
-            ngspice("model_die_op", folder, header, netlist)
+            operating_point(folder, header, netlist)
+            (folder / "die_nodeset.spice").write_text("\n".join(nodesets((folder / "die_op.txt").read_text())) + "\n")
+            die, _ = measures(ngspice("model_die", folder, header, netlist))
         except ModelError:
-            # Gmin and source stepping both failed on one ss sample; a larger gmin found the point.
-            ngspice("model_die_op", folder, header, netlist, retry=True)
-        (folder / "die_nodeset.spice").write_text("\n".join(nodesets((folder / "die_op.txt").read_text())) + "\n")
-        die, _ = measures(ngspice("model_die", folder, header, netlist))
+            # Gmin and source stepping both failed on the copy at one ss sample. The full deck then
+            # looks for its own operating point, which failed as often at typical.
+            (folder / "die_nodeset.spice").write_text("* no node sets: the copy's operating point failed\n")
+            die, _ = measures(ngspice("model_die", folder, header, netlist, retry=True))
         step, _ = measures(ngspice("model_step", folder, header, netlist))
         params = characterise(die, step, vdd, corner)
         path = folder / "fiedux_params.txt"
@@ -335,7 +348,7 @@ def main(argv=None):
     except (ModelError, OSError, subprocess.TimeoutExpired) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name in ("t_clk_sae_a_ns", "t_clk_sae_b_ns", "t_out_a_ns", "t_out_b_ns", "resolve_t100_a_ns",
+    for name in ("t_clk_sae_a_ns", "t_clk_sae_b_ns", "t_sae_fall_a_ns", "t_sae_fall_b_ns", "t_out_a_ns", "t_out_b_ns", "resolve_t100_a_ns",
                  "resolve_t100_b_ns", "resolve_tau_a_ns", "resolve_tau_b_ns", "split_a_mv", "split_b_mv",
                  "trim_step_a_mv", "trim_step_b_mv"):
         print(f"{name} = {params[name]:.5g}")

@@ -23,7 +23,7 @@ module fiedux (
     localparam int ROWS       = 16;
     localparam int COLUMNS    = 16;
     localparam int AMPLIFIERS = 32;
-    localparam int NAMES      = 14 + AMPLIFIERS;
+    localparam int NAMES      = 16 + AMPLIFIERS;
 
     // ---------------------------------------------------------------------------
     // Block parameters, one set for each port
@@ -31,6 +31,7 @@ module fiedux (
     string corner;
     real   tck;
     real   t_clk_sae    [0:1];
+    real   t_sae_fall   [0:1];
     real   resolve_t100 [0:1];
     real   resolve_tau  [0:1];
     real   t_out        [0:1];
@@ -91,8 +92,9 @@ module fiedux (
             names[8 + p]  = {"t_out_", port_names[p], "_ns"};
             names[10 + p] = {"split_", port_names[p], "_mv"};
             names[12 + p] = {"trim_step_", port_names[p], "_mv"};
+            names[14 + p] = {"t_sae_fall_", port_names[p], "_ns"};
             for (int c = 0; c < COLUMNS; c++)
-                names[14 + COLUMNS * p + c] = $sformatf("offset_%s%0d_mv", port_names[p], c);
+                names[16 + COLUMNS * p + c] = $sformatf("offset_%s%0d_mv", port_names[p], c);
         end
         for (int n = 0; n < NAMES; n++) seen[n] = 0;
 
@@ -150,14 +152,16 @@ module fiedux (
             t_out[p]        = numbers[8 + p];
             split[p]        = numbers[10 + p];
             trim_step[p]    = numbers[12 + p];
+            t_sae_fall[p]   = numbers[14 + p];
         end
         for (int k = 0; k < AMPLIFIERS; k++)
-            offset[k] = numbers[14 + k];
+            offset[k] = numbers[16 + k];
 
         if (tck <= 0)
             $fatal(1, "fiedux: parameter file %s gives tck_ns %0g, which is not positive", path, tck);
         for (int p = 0; p < 2; p++)
-            if (t_clk_sae[p] < 0 || resolve_tau[p] < 0 || t_out[p] < 0 || split[p] <= 0 || trim_step[p] <= 0)
+            if (t_clk_sae[p] < 0 || t_sae_fall[p] < 0 || resolve_tau[p] < 0 || t_out[p] < 0 || split[p] <= 0 ||
+                trim_step[p] <= 0)
                 $fatal(1, "fiedux: parameter file %s gives port %s a negative delay or a split or step that is not positive",
                        path, port_names[p]);
 
@@ -307,9 +311,10 @@ module fiedux (
             end
         end
 
-        // An amplifier still undecided at the falling edge is reset. A decision due in the same
-        // timestep stands.
-        always @(falling[PORT]) if (waiting && decide_ps > now_ps()) waiting = 1'b0;
+        // Sense enable falls t_sae_fall after the falling clock edge, and an amplifier still
+        // undecided then is reset. A decision due in the same timestep stands.
+        always @(falling[PORT])
+            if (waiting && decide_ps > now_ps() + picoseconds(t_sae_fall[PORT])) waiting = 1'b0;
 
         always @(due) if (waiting && due == ticket) begin
             waiting = 1'b0;

@@ -47,7 +47,8 @@ def synthetic(offsets, sae=(0.9, 0.95), latch=(0.25, 0.30), split=0.2, step_mv=(
             if volts > 2:
                 die[f"resolve{index}_{cycle}"] = resolve_ns(volts) * 1e-9
     die["sae_a"], die["sae_b"] = sae[0] * 1e-9, sae[1] * 1e-9
-    step = {"sae_a": sae[0] * 1e-9, "sae_b": sae[1] * 1e-9}
+    die["saefall_a"] = die["saefall_b"] = 0.3e-9
+    step = {"sae_a": sae[0] * 1e-9, "sae_b": sae[1] * 1e-9, "saefall_a": 0.3e-9, "saefall_b": 0.3e-9}
     for number, amplifier in enumerate((0, model.COLUMNS)):
         cycle = 0
         for code in model.STEP_CODES:

@@ -67,10 +67,11 @@ module logic_access_tb;
         $display("access_a0 = %0.6f", rise_a0 - rise);
         $display("access_b0 = %0.6f", fall_b0 - rise);
 
-        // a0 reads 0 and decides about 1.11 ns after the edge
-        cycle(1'b0, 4'd3, 16'h0000, 1'b0, 4'd3, 16'h0000, 1.0);
+        // a0 reads 0 and decides about 1.11 ns after the edge, and sense enable falls 0.30 ns
+        // after the clock
+        cycle(1'b0, 4'd3, 16'h0000, 1'b0, 4'd3, 16'h0000, 0.7);
         $display("short_a0 = %b", douta[0]);
-        cycle(1'b0, 4'd3, 16'h0000, 1'b0, 4'd3, 16'h0000, 1.2);
+        cycle(1'b0, 4'd3, 16'h0000, 1'b0, 4'd3, 16'h0000, 0.9);
         $display("long_a0 = %b", douta[0]);
         $finish;
     end
