@@ -9,15 +9,22 @@ binary search, with the bitlines floating after precharge as in a read and one e
 switched in to centre the search's residual. Each block is a hand-written SPICE subcircuit, one a
 file in `spice/`; the array, the whole macro and the critical-path netlist are typed out by the
 scripts beside them. The column periphery (colrd) is drawn by a script with the kit's PCells, and
-every bench simulates its extracted netlist.
+every bench simulates its extracted netlist. The test-mode logic is synthesisable SystemVerilog
+taken through the kit's stock OpenROAD flow, and a real-number SystemVerilog model of the macro is
+characterised from the blocks. The [datasheet](doc/datasheet.md) gives the pins, the timing, the
+test mode with its register map, the figures at every corner and the known limits.
 
 ## 1. Block Diagram
 
-Port B is the mirror of port A at the other end of the columns. The trim logic is not built yet, so
-the benches drive the trim inputs from kit buffers.
+Port B is the mirror of port A at the other end of the columns. The trim logic drives the 160 trim
+code inputs, the trim word and its select. The whole-macro benches of CI drive those inputs from kit
+buffers, and the co-simulated test-mode search (section 2) drives them from the logic.
 
 ```
- CLKA ENA WEA ADDRA[3:0] DINA[15:0]                 TM    (trim codes, TWORD, TSEL)
+ CLKA ENA WEA ADDRA[3:0] DINA[15:0]                 TM    trim logic (rtl/): SAR search, 160-bit
+   |    |   |      |         |                       |    register, port B readout and reload, on
+   |    |   |      |         |                       |    CLKB through clock gates enabled by TM
+   |    |   |      |         |                       |              | trim codes, TWORD, TSEL
    |    |   |      |         |                       |              |
  +-------------------------------+                   |              |
  | ctrl A: input registers,      |<-- CLKB under TM --+              |
@@ -64,11 +71,15 @@ figure is from the schematic. Worst is the worst corner or sample of the row.
 | trim_range_neg (trimdac: code -16) | -32 mV max | tt ss ff fs sf | extracted colrd | -35.6 mV (sf) | met |
 | read_snm (snm: mean minus 3 sigma, 30 samples) | 60 mV min | fs | schematic | 87.0 mV | met |
 | array_leakage (leak: per bit, idle) | 1.5 nA max | ff | extracted colrd | 2.74 nA | pending, out of reach with the 8T cell |
-| power (power: A writes, B reads) | 2.5 mW max | tt | extracted colrd | 3.57 mW | pending |
+| power (power: A writes, B reads) | 2.5 mW max | tt | extracted colrd | 3.60 mW, with the logic's five clock gates | pending |
 | test_mode (tm, the project's own row: wrong samples) | 0 | tt ss ff fs sf | extracted colrd | 0 | met |
 | colrd_trim_step (colrd.toml: largest step, both ports) | 3.0 mV max | tt, ss wcs, ff bcs | extracted colrd | 2.95 mV (ff, port A); tt 2.57, ss 2.43 | met |
-| model_agreement | 10 % max | all | | not built | pending |
-| logic_bench, flow_slack_slow, flow_slack_fast, flow_violations | | tt | | not built | pending |
+| model_agreement (model: model against transistors) | 10 % max | all, 2 samples | extracted colrd | MODEL_WORST | met in make model, outside CI; pending |
+| logic_bench (logic: failed checks of 396) | 0 | tt | RTL and model | 0 | met |
+| flow_slack_slow, flow_slack_fast (flow: worst slack, 5 % derate) | 0 ns min | tt | routed logic | +0.014 ns slow, +0.061 ns fast | met |
+| flow_violations (flow: route and antenna) | 0 | tt | routed logic | 0 | met |
+| cell_read_current (cellread, the project's own row: lower port) | 30 uA min | ss | schematic | 39.2 uA | met |
+| test_mode_search (tm_search, the project's own row in long.toml: wrong samples) | 0 | tt ss ff | extracted colrd, logic in Icarus | 0 | met in make tm-search, outside CI; pending |
 | offset_sigma_raw (stretch, trim at tt) | 8 mV max | tt | extracted colrd | 8.33 mV | missed, stretch rows gate nothing |
 | offset_sigma_raw_portb (stretch, trim at tt) | 8 mV max | tt | extracted colrd | 5.35 mV | met |
 | function_330mhz (stretch) | 0 | tt | extracted colrd | 0 | met |
@@ -182,7 +193,9 @@ The project needs these tools on the machine:
 | ngspice 45 | Simulator, with the kit's OSDI models |
 | KLayout | Draws colrd from `spice/colrd_layout.py` with the kit's PCells |
 | IHP SG13G2 PDK | Under `$PDK_ROOT/ihp-sg13g2` |
-| Python 3 with pytest | Measurements, the finger merge and their tests (`fiedux/`, `spice/`, `tests/`) |
+| Icarus Verilog 13 | The logic bench, the model, and the trim logic in the co-simulated test-mode search (ngspice's d_cosim) |
+| Yosys, OpenROAD and OpenROAD-flow-scripts | The trim logic's flow, from `$FLOW_HOME` (default `/opt/orfs/flow`) with its ihp-sg13g2 platform |
+| Python 3 with pytest | Measurements, the finger merge and their tests (`fiedux/`, `spice/`, `tests/`); `make plots` also needs matplotlib |
 
 Two commands do all the work on a fresh machine:
 
@@ -194,6 +207,8 @@ make test     # the tests that CI runs: pytest, then signoff run on signoff/fied
 `.ci/run` installs what is missing and runs `make test`. `make netlists` types out the generated
 netlists and decks again, `make bench BENCH=access CORNER=ss` runs one bench at one corner,
 `make extracted` draws and extracts colrd, and `make crossings` runs the crossings of section 3.
+`make model` and `make tm-search` run the two benches that CI's time does not hold (section 2), and
+`make plots` runs the named runs of the datasheet's plots and draws them.
 
 ## 6. Simulation Time
 
@@ -229,9 +244,12 @@ codes before it.
 | Folder | Contents |
 |---|---|
 | `spice/` | One block a file. `array.spice`, `fiedux.spice` and `critpath.spice` are typed out by `gen_array.py` and `gen_fiedux.py`. `colrd_layout.py` draws colrd, and `merge_fingers.py` merges the parallel fingers of its extracted netlist |
-| `benches/` | ngspice decks. The whole-macro decks and `access.sp` are typed out by `gen_benches.py`, and `column_load.spice`, the trim benches' bitline load, by `spice/gen_array.py` |
-| `fiedux/` | Measurements in Python (read SNM, wrong-bit count) |
-| `signoff/` | Sign-off configurations, the locked limits and the pending list |
+| `benches/` | ngspice decks. The whole-macro decks and `access.sp` are typed out by `gen_benches.py`, the model bench's decks by `gen_model.py`, and `column_load.spice`, the trim benches' bitline load, by `spice/gen_array.py`. `logic/` holds the logic bench, `model_tb.sv` the model's side of the model bench and `tm_logic.sv` the co-simulation's wrapper of the logic |
+| `rtl/` | The test-mode trim logic, synthesisable SystemVerilog |
+| `model/` | The real-number SystemVerilog model of the macro |
+| `flow/` | The trim logic's flow: the script, its configuration, constraints and flow steps |
+| `fiedux/` | Measurements in Python (read SNM, wrong-bit count, the logic bench's runner, the model bench) |
+| `signoff/` | Sign-off configurations (`fiedux.toml`, `colrd.toml`, and `long.toml` for the benches outside CI), the locked limits and the pending list |
 | `crossings/` | Configuration of the crossings of the ranges, run outside CI |
-| `doc/` | Design review table, the design failures met and the layout picture |
-| `tests/` | pytest tests of the measurements, the finger merge and the generated files, with their cases and the planted faults |
+| `doc/` | Datasheet with its plots and their scripts (`plots/`), design review table, the design failures met and the layout picture |
+| `tests/` | pytest tests of the measurements, the finger merge, the generated files, the logic bench's runner, the model bench and the flow's reports, with their cases and the planted faults |

@@ -1,0 +1,228 @@
+# Fiedux Datasheet
+
+16-word by 16-bit true dual-port SRAM hard macro, IHP SG13G2
+
+## 1. Description
+
+Fiedux is a 256-bit SRAM with two fully independent read-write ports, built from sg13_lv devices for
+1.08 to 1.32 V and -40 to 85 C. Both ports run at 250 MHz at once. The array holds 16 rows of 16
+8T dual-port cells, and every column has one double-tail sense amplifier for each port, with
+cross-coupled PMOS control transistors (Mc1, Mc2), NMOS switches under the input pair (Msw1,
+Msw2) and a 5-bit signed tail-imbalance trim. A production test mode finds the 32 trim codes by a
+binary search on chip and keeps them in a 160-bit register, which the tester reads out and reloads
+through port B.
+
+Every figure in this datasheet names the run that made it and whether it comes from the model,
+from the schematic or from the extracted layout of the column periphery (colrd). Only colrd is
+drawn, so the other blocks are simulated from their schematics in every run.
+
+## 2. Pins
+
+The macro has the pins below. Both ports are alike.
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLKA, CLKB | in | Port clock, rising-edge active, 250 MHz at 50 % duty |
+| ENA, ENB | in | Port enable. When low, no wordline rises and no amplifier fires |
+| WEA, WEB | in | Write when high, read when low |
+| ADDRA[3:0], ADDRB[3:0] | in | Row address |
+| DINA[15:0], DINB[15:0] | in | Write data |
+| DOUTA[15:0], DOUTB[15:0] | out | Read data, held until the port's next read |
+| TM | in | Production test mode (section 4) |
+| RSTN | in | Clears the trim register to code 0 when low, asynchronously |
+| VDD | supply | Periphery |
+| VDDARRAY | supply | Bitcells and bitline precharge |
+| VSS | supply | Ground |
+
+## 3. Operation and Timing
+
+ADDR, EN, WE and DIN are taken by positive-edge registers. A read returns the addressed word on
+DOUT within the access time after the rising edge, and DOUT then holds until the port's next read.
+A write stores DIN at the addressed row. Both ports may access any rows in the same cycle. A read
+of the row that the other port writes in the same cycle returns undefined data in that cycle, and
+the written data from the next cycle on.
+
+The timing below is the specification's, with the figures of the clean-clone sign-off run at
+commit 6e52661 (extracted colrd, every corner).
+
+| Parameter | Min | Max | Figure (run, view) |
+|---|---|---|---|
+| Clock period, both ports | 4.0 ns | | rw passes at every corner, and at 3.03 ns at tt (sign-off run, extracted colrd) |
+| Setup of ADDR, EN, WE, DIN before CLK | 0.2 ns | | design budget |
+| Hold of ADDR, EN, WE, DIN after CLK | 0.1 ns | | design budget |
+| Read access, CLK to DOUT into 20 fF | | 3.5 ns | 2.62 ns at ss; tt 1.63, ff 1.16, fs 2.10, sf 2.02 (access, extracted colrd) |
+| Bitline split at sense enable, ss | 100 mV | | 130 mV (access, extracted colrd) |
+
+## 4. Test Mode
+
+### 4.1 Sequence
+
+With TM high, both ports keep their wordlines low and their write drivers off, so the array is
+never touched, and all 32 amplifiers fire on every rising edge of CLKB whatever ENA, ENB, WEA and
+WEB are. Port B's pins then become the port of the trim register. The tester runs the sequence
+below.
+
+1. Hold RSTN low with TM low, then release it at least one CLKB cycle before TM rises. RSTN clears
+   every code to 0 and stops a search.
+2. Raise TM while CLKB is low, and clock CLKB with the test-mode period of section 4.2. TM must
+   change only while CLKB is low, because it enables the logic's clock gates.
+3. Write with ADDRB = 15 to start the search. The codes are final 11 CLKB cycles after the rising
+   edge that takes the start write, and writes or a second start during the search are ignored.
+4. Read words 0 to 9 (a read with ADDRB = 0 to 9). Each word appears on DOUTB within the read
+   access time of the same cycle.
+5. To load codes, write words 0 to 9 (a write with ADDRB = 0 to 9).
+6. Lower TM. The register holds its codes, and no register of the logic toggles with TM low.
+
+### 4.2 Search and Clock
+
+The search is a 5-step successive approximation on all 32 amplifiers at once, in offset binary
+(code + 16), so that its first trial is code 0. Each trial takes two CLKB cycles. Its code is
+applied after a falling edge, the amplifiers fire on it at the next rising edge, and the logic takes
+the 32 decisions from the output latches at the rising edge after that. The search therefore lasts
+11 CLKB cycles from the start edge. The logic bench checks that length.
+
+At ss an amplifier near its threshold needs about 3.4 ns after the rising edge to decide, so the
+test mode needs a longer CLKB high phase than the 250 MHz of normal operation.
+
+| Test-mode CLKB | Value |
+|---|---|
+| Period | 6.0 ns min |
+| High time | 4.0 ns min |
+| Low time | 2.0 ns min |
+| Search length | 11 cycles |
+
+### 4.3 Register Map
+
+The code of amplifier k, with k = column + 16 x port (port A = 0, port B = 1), sits in bits 5k to
+5k + 4 of the 160-bit register, in two's complement. Word w is bits 16w to 16w + 15. The table
+gives the words.
+
+| Word (ADDRB) | Register bits | Holds |
+|---|---|---|
+| 0 | 15:0 | A0 to A2, and bit 0 of A3 |
+| 1 | 31:16 | bits 1 to 4 of A3, A4 to A5, and bits 0 and 1 of A6 |
+| 2 | 47:32 | bits 2 to 4 of A6, A7 and A8, and bits 0 to 2 of A9 |
+| 3 | 63:48 | bits 3 and 4 of A9, A10 and A11, and bits 0 to 3 of A12 |
+| 4 | 79:64 | bit 4 of A12, A13, A14 and A15 |
+| 5 to 9 | 159:80 | port B, in the same order (word w + 5 as word w) |
+
+| Port B pins in TM | Function |
+|---|---|
+| Write with ADDRB = 0 to 9 | Loads DINB into word ADDRB |
+| Read with ADDRB = 0 to 9 | Shows word ADDRB on DOUTB |
+| Write with ADDRB = 15 | Starts the search |
+
+### 4.4 Logic
+
+The test-mode logic is synthesisable SystemVerilog (`rtl/trim_logic.sv`). Its clock is CLKB through
+kit clock-gate cells (sg13g2_lgcp_1) enabled by TM: one for the main tree and four that clock the
+22 registers of port B's pins directly, each pin through a kit delay cell of its own, so that the
+pins keep the macro's setup and hold budgets with a propagated clock. Outside TM only these five
+cells toggle. The code register changes only after a falling edge, while the amplifiers are in
+reset. The trim word and its select follow the read address taken at the rising edge.
+
+The logic was taken through the kit's stock OpenROAD flow (`flow/run.py`, the flow bench of the
+sign-off) with the constraints of the table below. Pin inputs are timed from the CLKB pin.
+
+| Constraint | Value |
+|---|---|
+| CLKB | 6.0 ns, high 4.0 ns, propagated |
+| Port B pins, min and max input delay | 0.1 ns and 5.8 ns |
+| Decisions, min and max input delay | 0.5 ns and 3.4 ns |
+| Code outputs, output delay | 0.2 ns before the next rising edge |
+| Trim word and select | valid 3.0 ns after the rising edge |
+| Derate | 5 %, early and late |
+| RSTN | asynchronous, released with TM low |
+
+The routed result, from `signoff sim signoff/fiedux.toml flow` on the committed flow, is given below.
+
+| Figure | Value |
+|---|---|
+| Cells | 2,057 |
+| Cell area | 27,526 um2 |
+| Worst slack, slow corner | +0.014 ns |
+| Worst slack, fast corner | +0.061 ns |
+| Route and antenna violations | 0 |
+| Trim word after CLKB, slow corner | 2.845 ns |
+
+The logic bench (`python3 -m fiedux.logic`) runs 396 self-checks in Icarus around the model: searches
+whose offsets need codes -16, -1, 0, +1 and +15, late decisions, ENA and ENB low and writes asked
+during a search, readout and reload of the ten words, no register change with TM low, and a reset
+test that fails on any unknown output. All pass.
+
+## 5. Electrical Characteristics
+
+The table gives each row of the specification at each corner of the clean-clone sign-off run at
+commit 6e52661 (`.ci/run`, extracted colrd, every other block from its schematic). The corners are
+tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 85 C), fs and sf (1.08 V, 85 C).
+
+| Parameter | Limit | tt | ss | ff | fs | sf |
+|---|---|---|---|---|---|---|
+| Read access (ns) | 3.5 max | 1.63 | 2.62 | 1.16 | 2.10 | 2.02 |
+| Largest trim step (mV) | 3.0 max | 2.60 | 2.43 | 2.95 | 2.48 | 2.38 |
+| Trimmed offset, worst of 30 samples (mV) | +-4 | +-1.59 | -1.78 | -2.35 | | |
+| Test mode, wrong samples | 0 | 0 | 0 | 0 | 0 | 0 |
+| Function at 250 MHz, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The other rows are given at the corner that the specification names.
+
+| Parameter | Limit | Figure | Corner | Run, view |
+|---|---|---|---|---|
+| Bitline split at sense enable | 100 mV min | 130 mV | ss | access, extracted colrd |
+| Read SNM, mean less 3 sigma of 30 samples | 60 mV min | 87.0 mV | fs | snm, schematic |
+| Trim range, code +15 | +32 mV min | +33.1 mV | sf, port B | trimdac, extracted colrd |
+| Trim range, code -16 | -32 mV max | -35.6 mV | sf | trimdac, extracted colrd |
+| Array leakage per bit | 1.5 nA max | 2.74 nA (not met) | ff | leak, extracted colrd |
+| Power, A writes while B reads | 2.5 mW max | 3.57 mW (not met) | tt | power, extracted colrd |
+
+![trim transfer](trim_transfer.png)
+
+![offset before and after trim](offsets.png)
+
+![read waveform](read_waveform.png)
+
+## 6. Model
+
+`model/fiedux.sv` is a real-number SystemVerilog model of the macro. It stores the data, runs the
+test-mode logic itself, and times each read as the sum of its blocks' delays:
+
+t_access = t_clk_sae + t_resolve(v) + t_out, with t_resolve(v) = t_100 + tau ln(100 mV / |v|),
+
+where v is the bitline split less the column's threshold, offset + step x code. The bit read is the
+sign of v, and an amplifier that has not decided when sense enable falls (t_sae_fall after the
+falling clock edge) leaves its latch as it was. In TM the split is 0, so an amplifier's decision is
+the sign of its threshold. The parameters come from a text file (`+fiedux_params=PATH`, one
+`name value` a line) that the model bench writes from its characterisation of the blocks at its
+corner, and a missing or garbled file stops the model.
+
+The model bench (`python3 -m fiedux.model`, run by `make model`) characterises one die in three
+decks: the die deck (ctrl, row 15 and the 16 extracted columns with their output latches, whose 32
+thresholds it finds by a bisection in one transient), the step deck (one column's threshold at
+codes -6 and +6) and then the critical-path netlist on one read cycle, which it also runs through the
+model in Icarus. The table gives its run at every corner with two mismatch samples.
+
+MODEL_TABLE
+
+## 7. Layout
+
+colrd is drawn by a script with the kit's PCells (26.46 by 172.69 um) and passes the kit's DRC deck
+and LVS in the sign-off run. The rest of the macro is not drawn.
+
+![colrd layout](colrd_layout.png)
+
+## 8. Known Limits
+
+The table lists every row or part that is not met, with its reason.
+
+| Item | Figure | Reason |
+|---|---|---|
+| Power, A writes while B reads | 3.60 mW at tt against 2.5 mW | The 40 fF bitline capacitors that the trim in a read's input condition needs add about 0.55 mW, and the drawn column's bitline and output wiring about 0.2 mW each |
+| Array leakage per bit | 2.74 nA at ff against 1.5 nA | Two minimum access devices and a minimum pull-down of an 8T sg13_lv cell already pass 1.77 nA at ff, 85 C, and neither a narrower nor a longer device leaks less |
+| Trim step at the cold fast crossing | 3.05 mV against 3.0 mV | Met at the five corners; more tail-half fingers would lower the step and the smallest range together (make crossings, outside CI) |
+| Column pitch | 26.46 um against the cell's 5.0 um | The array is not drawn |
+| Model agreement | met at every corner and sample outside CI | A model run takes 320 to 400 core-seconds, and CI's time does not hold its ten runs |
+| Test-mode search with the logic | met at tt, ss and ff outside CI | A run takes about 566 core-seconds; CI's tm bench drives the trim inputs from bench buffers |
+| Trim logic's code outputs | no minimum delay set | The flow does not yet check that a code changes only after sense enable has fallen |
+| DOUT at power-up | undefined | The output latches are set only by a port's amplifiers, so DOUT is defined from a port's first read or, in TM, from the first CLKB cycle |
+
+The pending list of the project (`signoff/pending`) holds each of these with its figures.
