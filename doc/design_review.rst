@@ -427,9 +427,11 @@ showed, with the fix or the reason for none.
      - The trim word may settle 3.0 ns after the edge, which with the selector and driver could
        leave DOUTB past a read's 3.5 ns.
      - Medium
-     - None needed by the figures: the co-simulated search checks DOUTB at 3.5 ns at tt, ss and ff,
-       and the routed word's own delay is timed in the flow against the same 3.0 ns.
-     - tm_search at tt, ss and ff; flow_slack_slow.
+     - None: the latch, selector and driver together take 0.40 to 0.42 ns at ss (make model), so a
+       word valid at 3.0 ns reaches DOUTB by about 3.42 ns. The routed word arrives 2.845 ns after
+       CLKB at the flow's slow corner. The co-simulated search checks DOUTB at 3.5 ns with the
+       bench's own logic delay, not the routed one.
+     - flow_slack_slow; tm_search at tt, ss and ff.
    * - 20
      - The co-simulation's bridges are ideal sources into the analog blocks, and the decisions see
        no flip-flop input load.
@@ -465,8 +467,9 @@ showed, with the fix or the reason for none.
      - A second clock-gate cell on the pin registers would toggle outside TM without being on the
        power bench.
      - Low
-     - The power bench carries every clock-gate cell that the logic holds.
-     - power at tt.
+     - The power bench carries the five clock-gate cells that the logic holds, each with its routed
+       load, and prints 3.60 mW against 3.57 mW without them.
+     - power at tt (pending, over 2.5 mW before the gates).
    * - 25
      - TM drives the clock gate's enable, and a TM change at a CLKB rising edge could pass a runt
        clock.

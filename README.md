@@ -45,14 +45,13 @@ buffers, and the co-simulated test-mode search (section 2) drives them from the 
 
 ## 2. Results
 
-Every figure in this section was printed by one run: `.ci/run` (pytest, the drawing and its
-extraction, then `signoff run` on `signoff/fiedux.toml` and on `signoff/colrd.toml`) on a clean clone
-of commit 6e52661 with an empty HOME, on 2026-12-26. It exited 0, and printed the same figures as
-the clean-clone run at b032e78 before it, which differed only in comments and in the drawing
-script's form. `signoff/fiedux.toml` ended
-SIGNOFF OPEN, which is not a sign-off: only SIGNOFF PASS is signed off, and OPEN means that every
-row that missed is listed, with its reason, in `signoff/pending`. `signoff/colrd.toml`, the drawn
-column alone, ended SIGNOFF PASS.
+Every figure in the table below was printed by one run, except the two rows that section 2.1 gives:
+`.ci/run` (pytest, the drawing and its extraction, then `signoff run` on `signoff/fiedux.toml` and
+on `signoff/colrd.toml`) on a clean clone of commit 4b1c706 with an empty HOME, on 2026-12-26. It
+exited 0. `signoff/fiedux.toml` ended SIGNOFF OPEN, which is not a sign-off: only SIGNOFF PASS is
+signed off, and OPEN means that every row that missed is listed, with its reason, in
+`signoff/pending`. `signoff/colrd.toml`, the drawn column alone, ended SIGNOFF PASS. The three
+planted faults were caught.
 
 In every bench that holds colrd, colrd is simulated from the extraction of its drawing (capacitance
 only, its fingers regrouped as the schematic's devices), and every other block from its SPICE
@@ -74,32 +73,53 @@ figure is from the schematic. Worst is the worst corner or sample of the row.
 | power (power: A writes, B reads) | 2.5 mW max | tt | extracted colrd | 3.60 mW, with the logic's five clock gates | pending |
 | test_mode (tm, the project's own row: wrong samples) | 0 | tt ss ff fs sf | extracted colrd | 0 | met |
 | colrd_trim_step (colrd.toml: largest step, both ports) | 3.0 mV max | tt, ss wcs, ff bcs | extracted colrd | 2.95 mV (ff, port A); tt 2.57, ss 2.43 | met |
-| model_agreement (model: model against transistors) | 10 % max | all, 2 samples | extracted colrd | MODEL_WORST | met in make model, outside CI; pending |
+| model_agreement (model: model against transistors) | 10 % max | all, 2 samples | extracted colrd | 5.40 % (ff sample 1); 3.6 to 5.4 % elsewhere, no figure at ss sample 2 | met in 9 of 10 runs of make model, outside CI; pending |
 | logic_bench (logic: failed checks of 396) | 0 | tt | RTL and model | 0 | met |
 | flow_slack_slow, flow_slack_fast (flow: worst slack, 5 % derate) | 0 ns min | tt | routed logic | +0.014 ns slow, +0.061 ns fast | met |
 | flow_violations (flow: route and antenna) | 0 | tt | routed logic | 0 | met |
 | cell_read_current (cellread, the project's own row: lower port) | 30 uA min | ss | schematic | 39.2 uA | met |
 | test_mode_search (tm_search, the project's own row in long.toml: wrong samples) | 0 | tt ss ff | extracted colrd, logic in Icarus | 0 | met in make tm-search, outside CI; pending |
-| offset_sigma_raw (stretch, trim at tt) | 8 mV max | tt | extracted colrd | 8.33 mV | missed, stretch rows gate nothing |
-| offset_sigma_raw_portb (stretch, trim at tt) | 8 mV max | tt | extracted colrd | 5.35 mV | met |
+| offset_sigma_raw (stretch, trim at tt) | 8 mV max | tt | extracted colrd | 8.32 mV | missed, stretch rows gate nothing |
+| offset_sigma_raw_portb (stretch, trim at tt) | 8 mV max | tt | extracted colrd | 5.38 mV | met |
 | function_330mhz (stretch) | 0 | tt | extracted colrd | 0 | met |
 
-The drawn column passes the kit's DRC deck and LVS, and both planted faults are caught: a cell
-pull-down narrowed to 0.40 um fails read_snm, and a missing via on the amplifiers' input trunks
-fails LVS. The trim rows rest on two choices of this design. Port B's bitline capacitors are
+The drawn column passes the kit's DRC deck and LVS, and the four planted faults are caught: a cell
+pull-down narrowed to 0.40 um fails read_snm, port A's access device at the pull-up's 0.40 um
+length fails cell_read_current (24.2 against 30 uA; it moves the model's bitline split at ss from
+130 to 78.5 mV), a search that keeps a trial bit on a 0 fails the logic bench, and a missing via on
+the amplifiers' input trunks fails LVS. The trim rows rest on two choices of this design. Port B's bitline capacitors are
 narrower than port A's (2.6 against 4 um), because port B's bitlines carry about 8.5 fF more drawn
 wiring, and a larger bitline load gives a larger step. The trim bench takes each decision 2.1 ns
 after sense enable, because at ss an amplifier near its threshold is still undecided 1.1 ns after
 it, and read then, 2 of 120 trimmed values fell outside +-4 mV (trimdac keeps 1.1 ns, where its
 steps are monotonic at every corner). In a read at ss, sense enable
 rises about 1.3 ns after the clock, so the test mode needs CLKB high for about 3.4 ns at ss, which
-a 250 MHz CLKB does not give. `signoff/pending` keeps that open under trim-search-timing, and
-Fiedux Design Failures (sections 13, 18 and 20) gives the attempts. The raw offset sigma on port A
+a 250 MHz CLKB does not give. The test mode therefore runs CLKB at 6.0 ns with 4.0 ns high (the
+datasheet, section 4.2), where the co-simulated search of section 2.1 passes at ss, and Fiedux
+Design Failures (sections 13, 18 and 20) gives the attempts. The raw offset sigma on port A
 is a new draw of 30 samples, because the redrawn column orders its devices differently, and it
 read 6.35 mV on the last draw. The leakage misses because two minimum access devices and a minimum
 pull-down already pass 1.77 nA at ff (section 10 there).
 
-### 2.1 Read Cell During the Decision
+### 2.1 Benches Outside CI
+
+Two benches do not fit in CI's time (section 6) and run from `signoff/long.toml` by make targets.
+Their rows stay on the pending list, with their figures, until they run in CI.
+
+`make model` runs the model bench at every corner with two mismatch samples (run of 2026-12-26 on
+commit 80b308d). The model's access time lay within 3.6 to 5.4 % of the critical path's in nine
+runs, against 10 %. At ss sample 2 the die deck found no operating point, and that run gave no
+figure. The ten runs took 3,520 core-seconds (about 350 a run, against the 250 that a model run
+may take). The datasheet, section 6, gives every parameter and figure of every run.
+
+`make tm-search` runs the whole macro in test mode with the trim logic co-simulated in Icarus, at
+the test-mode clock of 6.0 ns with 4.0 ns high (run of 2026-12-26 with the deck of commit 2a77c8c
+and the trim logic of commit 55b8ffe). One search runs from a start write on port B, and words 4 and 9 are read back.
+Every check passed at tt, ss and ff (1,140 each), and the codes read back for amplifiers 15 and 31
+were 0 and 1 at tt, 0 and 0 at ss and 0 and 1 at ff, each within one code of the trim bench's
+nominal codes (0 and 1 at all three). The three runs took 1,697 core-seconds.
+
+### 2.2 Read Cell During the Decision
 
 The amplifier's kick pulls the high bitline of a read down while it decides, with the wordline
 still on, and the bitline pulls on the read cell's high node through the access device. The access
@@ -215,29 +235,32 @@ netlists and decks again, `make bench BENCH=access CORNER=ss` runs one bench at 
 The generated decks (whole macro and access) run at reltol 1e-3, and the trim benches at the
 configuration's 1e-4, each on one ngspice thread. The trim benches start each operating point with
 gmin stepping (noopiter), because the plain Newton iterations always failed there. The table
-gives each bench's runs and run time in the clean-clone `.ci/run` of section 2, on commit 6e52661,
-with nothing else on the machine. Run times are taken from the times of each run's deck and log,
-and each run is one single-threaded ngspice process, so they stand for its core-seconds.
+gives each bench's runs and run time in the clean-clone `.ci/run` of section 2, on commit 4b1c706,
+with nothing else on the machine. Run times are taken from the times of each run's files, and each
+run is one single-threaded process, so they stand for its core-seconds, except the flow, which runs
+on two threads and prints its own core-seconds.
 
 | Configuration | Bench | Runs | Run time (s) |
 |---|---|---|---|
-| fiedux | rw | 6 | 2,660 |
-| fiedux | march | 1 | 1,346 |
-| fiedux | access (8 cycles) | 5 | 1,598 |
-| fiedux | trim | 90 | 3,367 |
-| fiedux | trimdac | 5 | 973 |
-| fiedux | tm | 5 | 1,191 |
-| fiedux | power, leak, snm | 32 | 311 |
-| colrd | trimdac | 3 | 619 |
-| both | DRC, LVS, extraction and the two faults | | about 25 |
+| fiedux | rw | 6 | 2,691 |
+| fiedux | march | 1 | 1,307 |
+| fiedux | access (8 cycles) | 5 | 1,623 |
+| fiedux | trim | 90 | 2,876 |
+| fiedux | trimdac | 5 | 931 |
+| fiedux | tm | 5 | 1,179 |
+| fiedux | power, leak, snm, cellread | 33 | 318 |
+| fiedux | flow (two threads) | 1 | 373 core-seconds (264 s) |
+| fiedux | logic | 1 | under 1 |
+| colrd | trimdac | 3 | 657 |
+| both | DRC, LVS, extraction and the four faults | | about 25 |
 
-The benches add up to about 12,090 s. That run of `.ci/run` took 29 minutes 36 seconds on 8 cores
-and 12,116 core-seconds of CPU (user and system time, as `/usr/bin/time` printed it), within the
-12,600 core-seconds that a two-core machine allows and over the aim of 10,800. The run before it at
-ccd1d7d, before the access deck moved to reltol 1e-3 and the trim benches to noopiter, took 12,576.
-The model, the trim logic and its flow are not built yet and will add to it. The access bench runs
-8 cycles instead of 11.55, and trimdac starts each code's search from the prediction of the two
-codes before it.
+That run of `.ci/run` took 30 minutes 34 seconds on 8 cores and 11,881 core-seconds of CPU (user and
+system time, as `/usr/bin/time` printed it), within the 12,600 core-seconds that a two-core machine
+allows and over the aim of 10,800. The run before it at 6e52661, without the logic, its flow and
+the new faults, took 12,116; the trim bench's raw threshold now takes 6 bisection trials in place of
+9 (3,367 to 2,876 s). The model bench (about 350 core-seconds a run, ten runs) and the co-simulated
+test-mode search (about 566 a run, three runs) would add about 5,200 and do not fit, so they run by
+`make model` and `make tm-search` (section 2.1).
 
 ## 7. Contents
 

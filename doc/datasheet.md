@@ -43,7 +43,7 @@ of the row that the other port writes in the same cycle returns undefined data i
 the written data from the next cycle on.
 
 The timing below is the specification's, with the figures of the clean-clone sign-off run at
-commit 6e52661 (extracted colrd, every corner).
+commit 4b1c706 (extracted colrd, every corner).
 
 | Parameter | Min | Max | Figure (run, view) |
 |---|---|---|---|
@@ -153,14 +153,14 @@ test that fails on any unknown output. All pass.
 ## 5. Electrical Characteristics
 
 The table gives each row of the specification at each corner of the clean-clone sign-off run at
-commit 6e52661 (`.ci/run`, extracted colrd, every other block from its schematic). The corners are
+commit 4b1c706 (`.ci/run`, extracted colrd, every other block from its schematic). The corners are
 tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 85 C), fs and sf (1.08 V, 85 C).
 
 | Parameter | Limit | tt | ss | ff | fs | sf |
 |---|---|---|---|---|---|---|
 | Read access (ns) | 3.5 max | 1.63 | 2.62 | 1.16 | 2.10 | 2.02 |
 | Largest trim step (mV) | 3.0 max | 2.60 | 2.43 | 2.95 | 2.48 | 2.38 |
-| Trimmed offset, worst of 30 samples (mV) | +-4 | +-1.59 | -1.78 | -2.35 | | |
+| Trimmed offset, worst of 30 samples (mV) | +-4 | +-1.59 | -1.78 | -2.35 | not run | not run |
 | Test mode, wrong samples | 0 | 0 | 0 | 0 | 0 | 0 |
 | Function at 250 MHz, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 |
 
@@ -173,7 +173,12 @@ The other rows are given at the corner that the specification names.
 | Trim range, code +15 | +32 mV min | +33.1 mV | sf, port B | trimdac, extracted colrd |
 | Trim range, code -16 | -32 mV max | -35.6 mV | sf | trimdac, extracted colrd |
 | Array leakage per bit | 1.5 nA max | 2.74 nA (not met) | ff | leak, extracted colrd |
-| Power, A writes while B reads | 2.5 mW max | 3.57 mW (not met) | tt | power, extracted colrd |
+| Power, A writes while B reads | 2.5 mW max | 3.60 mW (not met) | tt | power with the logic's clock gates, extracted colrd |
+| Cell read current, lower port (the project's own row) | 30 uA min | 39.2 uA | ss | cellread, schematic |
+
+The plots below are drawn by the scripts in `doc/plots/` from the named runs of `make plots`
+(trimdac at tt, ss and ff, trim at tt with 30 mismatch samples, and access at ss, run again with a
+raw file), all with colrd as extracted. Each plot's title names its run.
 
 ![trim transfer](trim_transfer.png)
 
@@ -201,7 +206,31 @@ thresholds it finds by a bisection in one transient), the step deck (one column'
 codes -6 and +6) and then the critical-path netlist on one read cycle, which it also runs through the
 model in Icarus. The table gives its run at every corner with two mismatch samples.
 
-MODEL_TABLE
+The columns give, per port (A / B), clock to sense enable, clock fall to sense-enable fall, the
+resolution fit of port A (t_100 / tau), the latch, selector and driver, the read split at sense
+enable, the trim step, and the reads of port A and port B (model / transistors), all in ns or mV,
+from `make model` (signoff/long.toml, extracted colrd, every other block from its schematic).
+
+| Corner | Sample | t_clk_sae (ns) | t_sae_fall (ns) | t_100 / tau (ns) | t_out (ns) | Split (mV) | Step (mV) | Reads A, B (ns) | Error (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.88 / 0.88 | 0.46 / 0.46 | 0.54 / 0.075 | 0.27 / 0.26 | 224 / 192 | 2.40 / 2.22 | 1.634 / 1.632, 1.611 / 1.549 | 4.03 |
+| tt | 2 | 0.89 / 0.89 | 0.46 / 0.46 | 0.54 / 0.073 | 0.27 / 0.26 | 207 / 231 | 2.22 / 2.21 | 1.648 / 1.608, 1.615 / 1.559 | 3.62 |
+| ss | 1 | 1.38 / 1.42 | 0.74 / 0.76 | 0.87 / 0.072 | 0.42 / 0.40 | 162 / 169 | 2.33 / 2.18 | 2.632 / 2.626, 2.624 / 2.494 | 5.23 |
+| ss | 2 | | | | | | | | no operating point |
+| ff | 1 | 0.65 / 0.66 | 0.32 / 0.32 | 0.36 / 0.041 | 0.19 / 0.19 | 255 / 268 | 2.74 / 2.48 | 1.164 / 1.164, 1.160 / 1.101 | 5.40 |
+| ff | 2 | 0.66 / 0.66 | 0.32 / 0.32 | 0.36 / 0.038 | 0.20 / 0.19 | 245 / 272 | 2.59 / 2.64 | 1.176 / 1.147, 1.150 / 1.107 | 3.90 |
+| fs | 1 | 1.14 / 1.16 | 0.59 / 0.60 | 0.74 / 0.136 | 0.34 / 0.33 | 225 / 233 | 2.36 / 2.25 | 2.100 / 2.097, 2.093 / 1.989 | 5.22 |
+| fs | 2 | 1.16 / 1.16 | 0.60 / 0.60 | 0.72 / 0.122 | 0.34 / 0.33 | 214 / 239 | 2.36 / 2.22 | 2.122 / 2.069, 2.088 / 2.005 | 4.16 |
+| sf | 1 | 1.07 / 1.11 | 0.58 / 0.59 | 0.62 / 0.053 | 0.34 / 0.33 | 103 / 170 | 2.25 / 2.08 | 2.025 / 2.034, 2.025 / 1.927 | 5.11 |
+| sf | 2 | 1.12 / 1.12 | 0.58 / 0.59 | 0.63 / 0.042 | 0.34 / 0.33 | 154 / 169 | 2.10 / 2.22 | 2.076 / 1.998, 2.038 / 1.943 | 4.88 |
+
+The model is within 5.4 % of the transistors in every run that gave a figure, against the
+specification's 10 %. It reads port B 0.04 to 0.13 ns later than the transistors at every corner,
+and the cause is not found. At ss sample 2 the die deck found no operating point, so that run gave
+no figure. The ten runs took 3,520 core-seconds, which CI's time does not hold, so the row stays on
+the pending list until a cheaper bench runs in CI. The die deck's thresholds are within about
+2.7 mV. The split is the mean over row 15, and its lowest value (103 mV, port A at sf sample 1)
+was not looked into.
 
 ## 7. Layout
 
