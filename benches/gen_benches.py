@@ -439,6 +439,24 @@ def level_flag(name, first, second):
     return (name, f"param='abs({first}-{second}) > 0.2*vdd ? 1 : 0'", 0)
 
 
+def gating_checks(span, cycles, checks, levels):
+    """Test-mode gating: no wordline rises over span, and every column's bitlines stay together and
+    recover at each rising edge of cycles. A flag is 1 where a pair split past PAIR_BOUND_MV, or
+    where a bitline sat more than RECHARGE_MV under VDDARRAY at a rising edge."""
+    for port in "ab":
+        for row in range(WORDS):
+            checks.append((f"wlmax{port}{row}", f"max v(xm.wl{port}{row}) {span}", 0))
+    for column in range(BITS):
+        for port, true_line, bar_line in (("a", f"bla{column}", f"blba{column}"), ("b", f"blb{column}", f"blbb{column}")):
+            levels.append(f".meas tran split{port}{column} max par('abs(v(xm.{true_line})-v(xm.{bar_line}))') {span}")
+            checks.append((f"apart{port}{column}", f"param='split{port}{column} > {PAIR_BOUND_MV}m ? 1 : 0'", 0))
+        bitlines = [f"bla{column}", f"blba{column}", f"blb{column}", f"blbb{column}"]
+        for cycle in cycles:
+            levels += [f".meas tran {line}_{cycle} find v(xm.{line}) at={at(cycle, -EDGE_NS / 2)}" for line in bitlines]
+            lowest = f"min(min({bitlines[0]}_{cycle},{bitlines[1]}_{cycle}),min({bitlines[2]}_{cycle},{bitlines[3]}_{cycle}))"
+            checks.append((f"droop{column}_{cycle}", f"param='vdd-{lowest} > {RECHARGE_MV}m ? 1 : 0'", 0))
+
+
 def tm_deck():
     """Test mode: CLKA stays low, port A's amplifiers fire on CLKB, wordlines and writes stay off."""
     cycles = 6
@@ -478,23 +496,9 @@ def tm_deck():
             checks.append((f"saeoff{port}_{cycle}", f"find v(xm.sae{port}) at={at(cycle + 1, -SETUP_NS)}", 0))
             checks.append((f"preon{port}_{cycle}", f"find v(xm.pre{port}_n) at={at(cycle + 1, -SETUP_NS)}", 0))
 
-    # no wordline rises
+    # wordlines and bitlines
     span = f"from={at(0, 0)} to={at(cycles, 0)}"
-    for port in "ab":
-        for row in range(WORDS):
-            checks.append((f"wlmax{port}{row}", f"max v(xm.wl{port}{row}) {span}", 0))
-
-    # Bitlines. A flag is 1 where a pair split past PAIR_BOUND_MV, or where a bitline of the column sat
-    # more than RECHARGE_MV under VDDARRAY at a rising edge.
-    for column in range(BITS):
-        for port, true_line, bar_line in (("a", f"bla{column}", f"blba{column}"), ("b", f"blb{column}", f"blbb{column}")):
-            levels.append(f".meas tran split{port}{column} max par('abs(v(xm.{true_line})-v(xm.{bar_line}))') {span}")
-            checks.append((f"apart{port}{column}", f"param='split{port}{column} > {PAIR_BOUND_MV}m ? 1 : 0'", 0))
-        bitlines = [f"bla{column}", f"blba{column}", f"blb{column}", f"blbb{column}"]
-        for cycle in range(1, cycles + 1):
-            levels += [f".meas tran {line}_{cycle} find v(xm.{line}) at={at(cycle, -EDGE_NS / 2)}" for line in bitlines]
-            lowest = f"min(min({bitlines[0]}_{cycle},{bitlines[1]}_{cycle}),min({bitlines[2]}_{cycle},{bitlines[3]}_{cycle}))"
-            checks.append((f"droop{column}_{cycle}", f"param='vdd-{lowest} > {RECHARGE_MV}m ? 1 : 0'", 0))
+    gating_checks(span, range(1, cycles + 1), checks, levels)
 
     # cells keep their data
     for column in range(BITS):
@@ -567,23 +571,9 @@ def tm_search_deck():
         value = "+".join(f"{weight}*(rb{first + bit}_{cycle} > 0.5*vdd ? 1 : 0)" for bit, weight in enumerate(weights))
         levels.append(f".meas tran code{amplifier} param='{value}'")
 
-    # no wordline rises
+    # wordlines and bitlines
     span = f"from={at(0, 0)} to={stop}"
-    for port in "ab":
-        for row in range(WORDS):
-            checks.append((f"wlmax{port}{row}", f"max v(xm.wl{port}{row}) {span}", 0))
-
-    # Bitlines. A flag is 1 where a pair split past PAIR_BOUND_MV, or where a bitline of the column sat
-    # more than RECHARGE_MV under VDDARRAY at a rising edge.
-    for column in range(BITS):
-        for port, true_line, bar_line in (("a", f"bla{column}", f"blba{column}"), ("b", f"blb{column}", f"blbb{column}")):
-            levels.append(f".meas tran split{port}{column} max par('abs(v(xm.{true_line})-v(xm.{bar_line}))') {span}")
-            checks.append((f"apart{port}{column}", f"param='split{port}{column} > {PAIR_BOUND_MV}m ? 1 : 0'", 0))
-        bitlines = [f"bla{column}", f"blba{column}", f"blb{column}", f"blbb{column}"]
-        for cycle in range(1, cycles):
-            levels += [f".meas tran {line}_{cycle} find v(xm.{line}) at={at(cycle, -EDGE_NS / 2)}" for line in bitlines]
-            lowest = f"min(min({bitlines[0]}_{cycle},{bitlines[1]}_{cycle}),min({bitlines[2]}_{cycle},{bitlines[3]}_{cycle}))"
-            checks.append((f"droop{column}_{cycle}", f"param='vdd-{lowest} > {RECHARGE_MV}m ? 1 : 0'", 0))
+    gating_checks(span, range(1, cycles), checks, levels)
 
     # cells keep their data through the asked writes
     for row in (5, UNMAPPED_ROW, START_ROW):

@@ -98,7 +98,7 @@ def search_netlist(phases, span=SPAN):
              for phase in phases for cycle in phase[:-1]]
     switch = PERIOD_NS - 0.5
     first, last = phases[0][0], phases[-1][-1]
-    out = ["* bisection: integrator steps, clearing, search and preset windows",
+    out = ["* bisection: integrator steps, clearing and the search window",
            f"vupdate update 0 {pulses(stepped, *UPDATE_NS, steps)}",
            f"vclear clear 0 {pulses([phase[-1] for phase in phases[:-1]], *UPDATE_NS, [1] * (len(phases) - 1))}"
            if len(phases) > 1 else "vclear clear 0 0",

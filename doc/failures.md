@@ -427,3 +427,27 @@ the pull-up's length (0.40 um), which lowers port A's read current from 39.2 to 
 the split at ss from 130 to 78.5 mV (access at ss, patched copy). It is caught by the cell's read
 current on the cellread bench, a single operating point, in place of bl_split, which would rerun
 the access deck at ss in every CI run.
+
+## 27. Hold on the Trim Logic's Pin Registers
+
+The first routed flow missed hold on the 22 registers of port B's pins by 0.233 ns at the slow
+corner and 0.055 ns at the fast one. Timed from the CLKB pin with a propagated clock, their clock
+came through the clock gate and three buffer levels of the 220-sink tree (about 0.7 ns, 0.08 ns
+apart early and late with the 5 % derate), and the pins' window is 0.3 ns. A second gate with a
+short tree still left a window of 40 to 50 ps. The pin registers are now clocked straight from four
+gates of their own (six registers a gate, within the kit's fanout of 8), each pin through a kit
+delay cell that the flow chooses among three cells of one footprint, and the tree is built for the
+main gate alone. Slack is then +0.014 ns slow and +0.061 ns fast.
+
+## 28. Decisions Read Too Early in the Model Bench
+
+The first sweep of the model bench read each bisection decision 2.3 ns after the clock edge. At ss
+sense enable rises 1.38 ns after the edge and an amplifier near its threshold resolves about 0.9 ns
+later, so the latch was still turning over there (0.08 to 0.55 V of 1.08 V at fs), and the
+decisions were not monotonic in the split at ss and fs. They are now read 3.5 ns after the edge,
+before the next one, and a cycle whose resolution ended after sense enable fell counts as one near
+the threshold. The first deck with that change stopped its transient 0.5 ns before the last
+cycle's decision, so every run failed on a missing measure; the transient now ends 0.1 ns after it.
+The model itself reset an undecided amplifier at the clock's falling edge, while sense enable
+falls 0.32 to 0.76 ns later (make model), and a read at ss decides in that time; the model now
+resets it when sense enable falls.
