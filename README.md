@@ -47,7 +47,7 @@ buffers, and the co-simulated test-mode search (section 2) drives them from the 
 
 Every figure in the table below was printed by one run, except the two rows that section 2.1 gives:
 `.ci/run` (pytest, the drawing and its extraction, then `signoff run` on `signoff/fiedux.toml` and
-on `signoff/colrd.toml`) on a clean clone of commit 03dcb19 with an empty HOME, on 2026-12-26. It
+on `signoff/colrd.toml`) on a clean clone of commit c2c5d3f with an empty HOME, on 2026-12-26. It
 exited 0. `signoff/fiedux.toml` ended SIGNOFF OPEN, which is not a sign-off: only SIGNOFF PASS is
 signed off, and OPEN means that every row that missed is listed, with its reason, in
 `signoff/pending`. `signoff/colrd.toml`, the drawn column alone, ended SIGNOFF PASS. The four
@@ -235,28 +235,28 @@ netlists and decks again, `make bench BENCH=access CORNER=ss` runs one bench at 
 The generated decks (whole macro and access) run at reltol 1e-3, and the trim benches at the
 configuration's 1e-4, each on one ngspice thread. The trim benches start each operating point with
 gmin stepping (noopiter), because the plain Newton iterations always failed there. The table
-gives each bench's runs and run time in the clean-clone `.ci/run` of section 2, on commit 03dcb19,
+gives each bench's runs and run time in the clean-clone `.ci/run` of section 2, on commit c2c5d3f,
 with nothing else on the machine. Run times are taken from the times of each run's files, and each
 run is one single-threaded process, so they stand for its core-seconds, except the flow, which runs
 on two threads and prints its own core-seconds.
 
 | Configuration | Bench | Runs | Run time (s) |
 |---|---|---|---|
-| fiedux | rw | 6 | 2,584 |
-| fiedux | march | 1 | 1,300 |
-| fiedux | access (8 cycles) | 5 | 1,595 |
-| fiedux | trim | 90 | 2,962 |
-| fiedux | trimdac | 5 | 955 |
-| fiedux | tm | 5 | 1,125 |
-| fiedux | power, leak, snm, cellread | 33 | 320 |
-| fiedux | flow (two threads) | 1 | 376 core-seconds (266 s) |
+| fiedux | rw | 6 | 2,665 |
+| fiedux | march | 1 | 1,368 |
+| fiedux | access (8 cycles) | 5 | 1,619 |
+| fiedux | trim | 90 | 2,938 |
+| fiedux | trimdac | 5 | 1,044 |
+| fiedux | tm | 5 | 1,215 |
+| fiedux | power, leak, snm, cellread | 33 | 358 |
+| fiedux | flow (two threads) | 1 | 424 core-seconds (299 s) |
 | fiedux | logic | 1 | under 1 |
-| colrd | trimdac | 3 | 583 |
+| colrd | trimdac | 3 | 598 |
 | both | DRC, LVS, extraction and the four faults | | about 25 |
 
-That run of `.ci/run` took 29 minutes 46 seconds on 8 cores and 11,734 core-seconds of CPU (user and
+That run of `.ci/run` took 30 minutes 28 seconds on 8 cores and 12,138 core-seconds of CPU (user and
 system time, as `/usr/bin/time` printed it), within the 12,600 core-seconds that a two-core machine
-allows and over the aim of 10,800. The same tree at 4b1c706 took 11,881, and the run at 6e52661,
+allows and over the aim of 10,800. The same decks took 11,734 at 03dcb19 and 11,881 at 4b1c706, and the run at 6e52661,
 without the logic, its flow and the new faults, took 12,116; the trim bench's raw threshold now takes
 6 bisection trials in place of 9 (3,367 s at 6e52661). The model bench (about 350 core-seconds a run, ten runs) and the co-simulated
 test-mode search (about 566 a run, three runs) would add about 5,200 and do not fit, so they run by

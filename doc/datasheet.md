@@ -43,7 +43,7 @@ of the row that the other port writes in the same cycle returns undefined data i
 the written data from the next cycle on.
 
 The timing below is the specification's, with the figures of the clean-clone sign-off run at
-commit 03dcb19 (extracted colrd, every corner).
+commit c2c5d3f (extracted colrd, every corner).
 
 | Parameter | Min | Max | Figure (run, view) |
 |---|---|---|---|
@@ -153,7 +153,7 @@ test that fails on any unknown output. All pass.
 ## 5. Electrical Characteristics
 
 The table gives each row of the specification at each corner of the clean-clone sign-off run at
-commit 03dcb19 (`.ci/run`, extracted colrd, every other block from its schematic). The corners are
+commit c2c5d3f (`.ci/run`, extracted colrd, every other block from its schematic). The corners are
 tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 85 C), fs and sf (1.08 V, 85 C).
 
 | Parameter | Limit | tt | ss | ff | fs | sf |
