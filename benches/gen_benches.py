@@ -156,9 +156,9 @@ def word_drivers(name, words):
     return out
 
 
-def macro_instance(top="fiedux", shared_trim=True):
+def macro_instance(top="fiedux", shared_trim=True, supplies=gen_fiedux.SUPPLIES):
     pins = []
-    for pin in gen_fiedux.ports():
+    for pin in gen_fiedux.ports(supplies):
         if shared_trim and pin.startswith("tr") and "_" in pin and pin[2] in "ab":
             port, bit = pin[2], pin.split("_")[1]
             pins.append(f"trim{port}{bit}")
@@ -225,7 +225,8 @@ def latch_states(columns=range(BITS)):
     return ["* latch start states"] + [".ic " + " ".join(states[start:start + 8]) for start in range(0, len(states), 8)]
 
 
-def deck(title, body, stop, tck_ns=4.0, saves=(), top_file="fiedux", step="100p", control=()):
+def deck(title, body, stop, tck_ns=4.0, saves=(), top_file="fiedux", step="100p", control=(),
+         supplies=("vdd", "vddarray")):
     includes = [f".include ../spice/{name}.spice" for name in BLOCKS] + [f".include ../spice/{top_file}.spice"]
     head = [
         title,
@@ -237,8 +238,7 @@ def deck(title, body, stop, tck_ns=4.0, saves=(), top_file="fiedux", step="100p"
         *includes,
         "",
         "* supplies, each measured on its own",
-        "vvdd vdd 0 {vdd}",
-        "vvddarray vddarray 0 {vdd}",
+        *(f"v{net} {net} 0 {{vdd}}" for net in supplies),
         "vvdrv vdrv 0 {vdd}",
         "vvss vss 0 0",
         "",
@@ -291,35 +291,49 @@ def function_deck(name, ops_a, ops_b, title, minutes_note=""):
 CLOCK_GATE_LOADS = {"clock_gate": "9.86f", "pin_clock_gate_0": "26.06f", "pin_clock_gate_1": "22.98f",
                     "pin_clock_gate_2": "25.58f", "pin_clock_gate_3": "17.26f"}
 
+# Block groups of the power bench, each on a supply of its own in the bench's copy of the top level
+POWER_GROUPS = {"amplifiers": "vdd_amplifiers", "bitlines": "vdd_bitlines", "ctrl": "vdd_ctrl",
+                "write": "vdd_write", "output": "vdd_output", "decoders": "vdd_decoders"}
+CLOCK_GATE_SUPPLY = "vdd_gates"
 
-def clock_gate():
+
+def clock_gate(supply="vdd"):
     """The trim logic's clock gates on CLKB, held off by TM and fed from the macro's VDD."""
     out = ["* trim logic clock gates"]
     for name, load in CLOCK_GATE_LOADS.items():
-        out += [f"x{name} g_{name} clkb tm vdd vss sg13g2_lgcp_1", f"c{name} g_{name} vss {load}"]
+        out += [f"x{name} g_{name} clkb tm {supply} vss sg13g2_lgcp_1", f"c{name} g_{name} vss {load}"]
     return out
 
 
 def power_deck():
-    """Port A writes a checkerboard while port B reads two rows of opposite data in turn."""
+    """Port A writes a checkerboard while port B reads two rows of opposite data in turn.
+
+    Each block group draws from a supply of its own, in a copy of the top level that only this bench
+    holds, and power_mw is their sum."""
     checker = [0xAAAA, 0x5555]
     ops_a = [write(row, checker[row & 1]) for row in range(6)]
     ops_b = [write(8, checker[0]), write(9, checker[1])] + [read(8 + (cycle & 1), checker[cycle & 1]) for cycle in range(4)]
     first, last = 2, 6
-    body = sources(ops_a, ops_b, False) + [""] + trim_drivers() + constant("tm", 0) + constant("tsel", 0)
+    top = gen_fiedux.lines(gen_fiedux.ports(POWER_GROUPS), "fiedux_split", supplies=POWER_GROUPS)
+    body = ["* top level with a supply for each block group"] + top + [""]
+    body += sources(ops_a, ops_b, False) + [""] + trim_drivers() + constant("tm", 0) + constant("tsel", 0)
     body += word_drivers("tword", [0])
-    body += [""] + macro_instance() + [""] + clock_gate() + [""] + dout_loads() + [""] + cell_states() + latch_states() + [""]
+    body += [""] + macro_instance("fiedux_split", supplies=POWER_GROUPS) + [""] + clock_gate(CLOCK_GATE_SUPPLY) + [""]
+    body += dout_loads() + [""] + cell_states() + latch_states() + [""]
     window = f"from={at(first, 0)} to={at(last, 0)}"
+    supplies = [*POWER_GROUPS.values(), CLOCK_GATE_SUPPLY]
+    scale = f"*vdd/({last - first}*tck_ns*1n)*1e3"
+    body.append("* energy over whole cycles in steady state, each group and the whole")
+    for group, net in [*POWER_GROUPS.items(), ("gates", CLOCK_GATE_SUPPLY)]:
+        body.append(f".meas tran charge_{group} integ i(v{net}) {window}")
+        body.append(f".meas tran power_{group}_mw param='-charge_{group}{scale}'")
+    total = "+".join(f"charge_{group}" for group in [*POWER_GROUPS, "gates"])
     body += [
-        "* energy over whole cycles in steady state",
-        f".meas tran charge_vdd integ i(vvdd) {window}",
-        f".meas tran charge_vddarray integ i(vvddarray) {window}",
-        f".meas tran energy_cycle_pj param='-(charge_vdd+charge_vddarray)*vdd/{last - first}*1e12'",
-        f".meas tran power_mw param='-(charge_vdd+charge_vddarray)*vdd/({last - first}*tck_ns*1n)*1e3'",
-        f".meas tran power_array_mw param='-charge_vddarray*vdd/({last - first}*tck_ns*1n)*1e3'",
+        f".meas tran energy_cycle_pj param='-({total})*vdd/{last - first}*1e12'",
+        f".meas tran power_mw param='-({total}){scale}'",
     ]
     text = deck("* power: port A writes a checkerboard, port B reads", body, stop_time(last),
-                saves=["i(vvdd)", "i(vvddarray)"])
+                saves=[f"i(v{net})" for net in supplies], supplies=supplies)
     (HERE / "power.sp").write_text(text)
 
 

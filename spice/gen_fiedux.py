@@ -33,12 +33,18 @@ def trim_pins(port):
     return [f"tr{port}{column}_{bit}" for column in range(BITS) for bit in range(TRIM_BITS)]
 
 
-def ports():
+# Supply net of each block group. The power bench's own copy of the top level gives every group a
+# net of its own, so that each share is measured.
+SUPPLIES = {"amplifiers": "vdd", "bitlines": "vddarray", "ctrl": "vdd", "write": "vdd", "output": "vdd",
+            "decoders": "vdd"}
+
+
+def ports(supplies=SUPPLIES):
     """The macro's pins, in subcircuit order.
 
     The supplies come first. ngspice's parameter substitution left a port named vdd unconnected when
     it stood after about a hundred others, because the corner's parameter is also called vdd."""
-    pins = ["vdd", "vddarray", "vss"]
+    pins = [*dict.fromkeys(supplies.values()), "vss"]
     for port in "ab":
         pins += [f"clk{port}", f"en{port}", f"we{port}", *bus(f"addr{port}", 4), *bus(f"din{port}", BITS),
                  *bus(f"dout{port}", BITS)]
@@ -50,7 +56,9 @@ def wire(name, net, length_um):
     return f"xw{name} {net} vss cparasitic c={length_um * WIRE_FF_PER_UM:.2f}f"
 
 
-def lines(pins, top="fiedux", array="array"):
+def lines(pins, top="fiedux", array="array", supplies=SUPPLIES):
+    amplifiers, bitlines, control = supplies["amplifiers"], supplies["bitlines"], supplies["ctrl"]
+    write, output, decoders = supplies["write"], supplies["output"], supplies["decoders"]
     out = [".subckt " + top]
     for start in range(0, len(pins), 12):
         out.append("+ " + " ".join(pins[start:start + 12]))
@@ -61,12 +69,12 @@ def lines(pins, top="fiedux", array="array"):
         registered = bus(f"ra{port}", 4)
         out.append(" ".join([f"xctrl{port}", f"clk{port}", f"clk{other}", "tm", f"en{port}", f"we{port}",
                              *bus(f"addr{port}", 4), *registered, f"clkd{port}", f"wle{port}", f"wen{port}",
-                             f"sae{port}", f"pre{port}_n", "vdd vss ctrl"]))
+                             f"sae{port}", f"pre{port}_n", f"{control} vss ctrl"]))
         low, high = bus(f"pl{port}", 4), bus(f"ph{port}", 4)
-        out.append(f"xpdl{port} {registered[0]} {registered[1]} {' '.join(low)} vdd vss predec")
-        out.append(f"xpdh{port} {registered[2]} {registered[3]} {' '.join(high)} vdd vss predec")
+        out.append(f"xpdl{port} {registered[0]} {registered[1]} {' '.join(low)} {decoders} vss predec")
+        out.append(f"xpdh{port} {registered[2]} {registered[3]} {' '.join(high)} {decoders} vss predec")
         for row in range(WORDS):
-            out.append(f"xrow{port}{row} {low[row % 4]} {high[row // 4]} wle{port} wl{port}{row} vdd vss rowdec")
+            out.append(f"xrow{port}{row} {low[row % 4]} {high[row // 4]} wle{port} wl{port}{row} {decoders} vss rowdec")
 
         out.append(f"* port {port.upper()} periphery wire")
         for net in (f"wle{port}", *low, *high):
@@ -79,7 +87,7 @@ def lines(pins, top="fiedux", array="array"):
     out.append("* array")
     out.append("xarray")
     for names in (bus("wla", WORDS), bus("wlb", WORDS), bus("bla", BITS), bus("blba", BITS), bus("blb", BITS),
-                  bus("blbb", BITS), [f"vddarray vss {array}"]):
+                  bus("blbb", BITS), [f"{bitlines} vss {array}"]):
         out.append("+ " + " ".join(names))
 
     for column in range(BITS):
@@ -88,12 +96,12 @@ def lines(pins, top="fiedux", array="array"):
         out.append(f"* column {c}")
         out.append(" ".join([f"xcol{c}", f"bla{c} blba{c} blb{c} blbb{c}", "prea_n preb_n saea saeb tm",
                              *(f"tra{c}_{bit}" for bit in range(TRIM_BITS)), *(f"trb{c}_{bit}" for bit in range(TRIM_BITS)),
-                             f"outpa{c} outna{c} outpb{c} outnb{c}", "vdd vddarray vss colrd"]))
-        out.append(f"xwdra{c} dina{c} clkda wena bla{c} blba{c} vdd vss wdrv")
-        out.append(f"xwdrb{c} dinb{c} clkdb wenb blb{c} blbb{c} vdd vss wdrv")
+                             f"outpa{c} outna{c} outpb{c} outnb{c}", f"{amplifiers} {bitlines} vss colrd"]))
+        out.append(f"xwdra{c} dina{c} clkda wena bla{c} blba{c} {write} vss wdrv")
+        out.append(f"xwdrb{c} dinb{c} clkdb wenb blb{c} blbb{c} {write} vss wdrv")
         # Port A's selector input is tied low, so both ports' output paths are alike.
-        out.append(f"xola{c} outpa{c} outna{c} vss vss qa{c} douta{c} vdd vss outlat")
-        out.append(f"xolb{c} outpb{c} outnb{c} tword{c} tsel qb{c} doutb{c} vdd vss outlat")
+        out.append(f"xola{c} outpa{c} outna{c} vss vss qa{c} douta{c} {output} vss outlat")
+        out.append(f"xolb{c} outpb{c} outnb{c} tword{c} tsel qb{c} doutb{c} {output} vss outlat")
     out.append(f".ends {top}")
     return out
 
