@@ -55,6 +55,15 @@ Xtmdp   tmd  tmb   vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
 Xm1     fn   inp   sp   vss sg13_lv_nmos w=8u    l=0.3u  ng=8
 Xm2     fp   inn   sn   vss sg13_lv_nmos w=8u    l=0.3u  ng=8
 
+* Neutralisers: the pair's channel forms as sp and sn fall and drags both
+* floating bitlines down by about 0.6 V at tt, which starves the pair and cut
+* the trim range from 35 to 14 mV. Each device's channel sits under its
+* input while sae is low and empties into sae as it rises, so it returns
+* charge of the same physics to the bitline. At 3/0.3 um the kick overran the
+* drag and the steps lost their order.
+Xneut1  sae  inp   sae  vss sg13_lv_nmos w=2u    l=0.3u  ng=2
+Xneut2  sae  inn   sae  vss sg13_lv_nmos w=2u    l=0.3u  ng=2
+
 * switches that open the losing side after the decision
 Xsw1    sp   fp    tl   vss sg13_lv_nmos w=4u    l=0.13u ng=4
 Xsw2    sn   fn    tl   vss sg13_lv_nmos w=4u    l=0.13u ng=4
