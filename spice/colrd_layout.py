@@ -38,7 +38,7 @@ OVER_TRACK       = 250      # first track over a device, from its source-drain s
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (14, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
-    "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "thickgateox": (44, 0),
+    "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
 }
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
 VIAS = ["via1", "via2", "via3", "via4"]
@@ -53,7 +53,7 @@ def fail(message):
 # ---------------------------------------------------------------------------
 # Schematic
 # ---------------------------------------------------------------------------
-PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV"}
+PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -136,8 +136,7 @@ COLUMN = read_subcircuits(HERE / "colrd.spice").get("colrd") or fail("spice/colr
 # ---------------------------------------------------------------------------
 # Mirror about the centre line
 # ---------------------------------------------------------------------------
-PAIRS = [("Xpa1", "Xpa2"), ("Xpb1", "Xpb2"), ("Xca1", "Xca2"), ("Xcb1", "Xcb2"),
-         ("Xm1", "Xm2"), ("Xsw1", "Xsw2"), ("Xr1", "Xr2"), ("Xc1", "Xc2"), ("Xhp", "Xhn"),
+PAIRS = [("Xpa1", "Xpa2"), ("Xpb1", "Xpb2"), ("Xm1", "Xm2"), ("Xneut1", "Xneut2"), ("Xsw1", "Xsw2"), ("Xr1", "Xr2"), ("Xc1", "Xc2"), ("Xhp", "Xhn"),
          ("Xfix", "Xdum"), ("Xhalf", "Xhalfd"), ("Xlp1", "Xlp2"), ("Xln1", "Xln2"),
          ("Xmr1", "Xmr2"), ("Xtmbn", "Xtmdn"), ("Xtmbp", "Xtmdp"), ("Xop1n", "Xon1n"), ("Xop1p", "Xon1p"),
          ("Xop2n", "Xon2n"), ("Xop2p", "Xon2p")]
@@ -760,16 +759,20 @@ def sa_rows(instances):
     ], True, ["fn latchn latchp fp midn midp", "sae*"], ["latchp saeb latchn midn midp outn outp", "vss*"],
         space=1000))
 
-    # input pair, cross-coupled quad with dummies; the quarters' sources and drains meet their
-    # tracks between the two rows
+    # Input pair, cross-coupled quad with dummies; the quarters' sources and drains meet their
+    # tracks between the two rows. Each neutraliser has one finger in either row, beside the
+    # quarter of the pair device on its own input, so both inputs see the same pattern.
+    neutral = instances["Xneut2"].pin("d")
     rows.append(Row("input_upper", [
         (chain(instances, "fp", ["Xm2"] * pair), "Xm2", 600, False),
+        (chain(instances, neutral, ["Xneut2"]), "Xneut2", 300, False),
         ([Finger("dummy", net="vss")], "Xm2", 300, False),
-    ], True, ["vss inp inn"], ["fn fp", "sp sn", "vss"]))
+    ], True, ["vss inp inn"], ["fn fp", "sp sn", f"{neutral} vss"]))
     rows.append(Row("input_lower", [
         (chain(instances, "fn", ["Xm1"] * pair), "Xm1", 600, False),
+        (chain(instances, neutral, ["Xneut1"]), "Xneut1", 300, False),
         ([Finger("dummy", net="vss")], "Xm1", 300, False),
-    ], False, ["vss inn inp", "vss*", "inp*", "inn*", "vss*"], ["fp fn", "sn sp", "vss"], space=600))
+    ], False, ["vss inn inp", "vss*", "inp*", "inn*", "vss*"], ["fp fn", "sn sp", f"{neutral} vss"], space=600))
 
     # switches and tail
     rows.append(Row("switch", [
@@ -1006,6 +1009,7 @@ def sa_trunks(rows, instances, taps, top, bottom):
     # sense enable and its bus
     y_sae = g("latch", 1).y
     sae_tracks = [g("equalizer", 0), g("reset", 0)] + carrying("sae", ["latch", "switch"])
+    sae_tracks += carrying("sae", ["input_upper", "input_lower"], "s")
     add(Trunk("sae", sae_tracks, -2520, ends=[y_sae]), Trunk("sae", sae_tracks, 2520, ends=[y_sae]))
     add(Trunk("saeb", [s("reset", 0), g("reset", 1)], -2940), Trunk("saeb", [s("reset", 0), g("reset", 1)], 2940))
 
@@ -1057,6 +1061,7 @@ OUTPUT_LINES = (STRAP_VSS + EDGE_PITCH, STRAP_VSS + 3 * EDGE_PITCH)     # upper 
 STATIC_LINES = (STRAP_VSS + 2 * EDGE_PITCH, STRAP_VSS + 4 * EDGE_PITCH, STRAP_VSS + 5 * EDGE_PITCH)
 INPUT_LINE = STRAP_VSS + 6 * EDGE_PITCH                                  # the lower amplifier's inputs
 HALF_WIDTH = INPUT_LINE + 420
+TIE_SPACE = 3300              # the well ties' nBuLay of vddarray and vdd 3.2 um apart (NBL.c)
 INPUT_TRUNK = 1260            # the amplifier's input trunks
 
 
@@ -1064,8 +1069,7 @@ def column_instances():
     instances = COLUMN["instances"]
     amplifiers = sorted(name for name, instance in instances.items() if instance.model == "sa")
     precharge = ["Xpa1", "Xpa2", "Xpa3", "Xpb1", "Xpb2", "Xpb3"]
-    loads = ["Xca1", "Xca2", "Xcb1", "Xcb2"]
-    placed = set(amplifiers) | set(precharge) | set(loads)
+    placed = set(amplifiers) | set(precharge)
     if amplifiers != ["Xsaa", "Xsab"]:
         fail(f"spice/colrd.spice must hold the amplifiers Xsaa and Xsab, not {amplifiers}")
     if set(instances) - placed:
@@ -1092,17 +1096,6 @@ def precharge_rows(instances, bla, blb, blbb, supply):
     ], True, [instances["Xpa1"].pin("g") + "*"], [f"{bla} {instances['Xpa2'].pin('d')}", f"{supply}*"])
     port_a.build(counts, instances)
     return port_a, port_b
-
-
-def load_row(instances, ground, bitlines):
-    """The bitline capacitors, port A's pair in the middle and port B's narrower two outside."""
-    counts = {name: 1 for name in instances}
-    row = Row("bitline_load", [
-        (chain(instances, ground, ["Xca2"]), "Xca2", 0, True),
-        (chain(instances, ground, ["Xcb2"]), "Xcb2", 600, False),
-    ], True, [" ".join(bitlines)], [ground + "*"])
-    row.build(counts, instances)
-    return row
 
 
 def build_column():
@@ -1151,17 +1144,6 @@ def build_column():
     port_a.wire(sheet)
     well_tie = Taps("ntap1", supply, -3000, 3000)
     well_tie.put(sheet, port_a.bottom - 420)
-
-    # bitline capacitors with their substrate ties, clear of both wells' buried layers
-    ground = instances["Xca1"].pin("s")
-    loads = load_row(instances, ground, [bla, blba, blb, blbb])
-    load_tie = Taps("ptap1", ground, -STRAP_VSS + 600, STRAP_VSS - 600)
-    load_tie.space = 1200
-    stack(sheet, [load_tie, loads], instances, well_tie.bottom)
-    loads.wire(sheet)
-    oxide = [device.cell.bbox_per_layer(LAYER["thickgateox"]).moved(device.x, device.y) for device in loads.devices]
-    sheet.box("thickgateox", min(box.left for box in oxide), min(box.bottom for box in oxide),
-              max(box.right for box in oxide), max(box.top for box in oxide))   # one oxide region (TGO.e)
     devices = port_a.devices + port_b.devices
     sheet.box("nwell", -3400, well_tie.bottom - 400, 3400, max(d.top for d in devices) + 400)
     for row in (port_a, port_b):
@@ -1173,14 +1155,11 @@ def build_column():
         trunks.append(Trunk(net, [port_b.sd_tracks[0]], entry[net], ends=[-650, turn[net]], fixed=True))
     trunks.append(Trunk(bla, [], entry[bla], ends=[-650, turn[bla]], fixed=True))
     trunks.append(Trunk(blba, [], entry[blba], ends=[-650, turn[blba]], fixed=True))
-    y_amplifier = loads.bottom - 2000
+    y_amplifier = well_tie.bottom - TIE_SPACE
     for net in (bla, blba):
-        trunks.append(Trunk(net, [port_a.sd_tracks[0], loads.gate_tracks[0]], target[net], ends=[turn[net], y_amplifier],
-                            fixed=True))
+        trunks.append(Trunk(net, [port_a.sd_tracks[0]], target[net], ends=[turn[net], y_amplifier], fixed=True))
     for net in (blb, blbb):
-        trunks.append(Trunk(net, [loads.gate_tracks[0]], target[net], ends=[y_out, y_amplifier], fixed=True))
-    for side in (-1, 1):
-        trunks.append(Trunk(ground, [load_tie.track, loads.sd_tracks[0]], side * STRAP_VSS, fixed=True))
+        trunks.append(Trunk(net, [], target[net], ends=[y_out, y_amplifier], fixed=True))
     trunks.append(Trunk(supply, [port_b.sd_tracks[1], port_a.sd_tracks[1], well_tie.track], 0, ends=[-650],
                         fixed=True))
     trunks.append(Trunk(pre_b, [port_b.gate_tracks[0]], entry[blb] + BITLINE_PITCH // 2, ends=[y_pre_b], fixed=True))
@@ -1190,7 +1169,7 @@ def build_column():
         for track in trunk.hooks:
             track.add(trunk.net, trunk.x)
     draw_trunks(sheet, trunks)
-    draw_tracks(sheet, port_a.tracks + port_b.tracks + [well_tie.track, load_tie.track] + loads.tracks, "precharge")
+    draw_tracks(sheet, port_a.tracks + port_b.tracks + [well_tie.track], "precharge")
     for net, y, xs in ((pre_b, y_pre_b, [entry[blb] + BITLINE_PITCH // 2]), (pre_a, y_pre_a, [-630, 630])):
         sheet.hwire("metal4", y, -HALF_WIDTH, HALF_WIDTH, net)
         for x in xs:
