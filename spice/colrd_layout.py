@@ -312,6 +312,7 @@ class Device:
 # Rows of devices with their tracks
 # ---------------------------------------------------------------------------
 MIN_LENGTH = 720              # a 0.2 um wire of 0.144 um2
+DRIVER_FINGER = 1200
 
 
 def lengthened(a, b):
@@ -782,10 +783,10 @@ def sa_rows(instances):
     return rows
 
 
-def tail_rows(instances, widest=13):
+def tail_rows(instances):
     rows = []
     units = sum(1 for name in instances if re.fullmatch(r"Xn\d+_\d+", name)) + 2
-    count = math.ceil((instances["Xhn"].ng + units) / widest)
+    count = math.ceil((instances["Xhn"].ng + units) / widest_tail(instances))
     for index, fingers in enumerate(unit_rows(instances, count)):
         pairs = []
         for finger in fingers:
@@ -799,6 +800,17 @@ def tail_rows(instances, widest=13):
         rows.append(Row(f"tail{index}", [(fingers, "Xhn", 0, True)], upper, pairs,
                         ["sp sn", "tl*"], shared=None if upper else rows[-1]))
     return rows
+
+
+def widest_tail(instances):
+    """Fingers on each side of a tail-half row that fit between the supply straps."""
+    half = instances["Xhn"]
+    finger = half.w // half.ng
+    width = {count: pcell("nmos", w=um(finger * count), l=um(half.l), ng=str(count)).bbox_per_layer(
+        LAYER["activ"]).width() for count in (2, 4)}
+    pitch = (width[4] - width[2]) // 2
+    ends = width[2] - 2 * pitch
+    return (2 * (STRAP_VDD - 600) - ends) // (2 * pitch)
 
 
 def driver_rows(instances):
@@ -817,7 +829,7 @@ def driver_rows(instances):
     local = [net for net in inputs if net not in outputs]
     n_blocks, p_blocks = [], []
     for name in right:
-        fingers = math.ceil(instances[f"{name}p"].w / 2400)
+        fingers = math.ceil(instances[f"{name}p"].w / DRIVER_FINGER)
         n_blocks.append((chain(instances, "vss", [f"{name}n"] * fingers), f"{name}n", 300, False))
         p_blocks.append((chain(instances, "vdd", [f"{name}p"] * fingers), f"{name}p", 300, False))
     gate_specs = [" ".join(local)] + [net + "*" for net in crossing]
@@ -854,9 +866,13 @@ def stack(sheet, items, instances, top=0):
     return top
 
 
-STRAP_VDD = 8610
-STRAP_VSS = 9030
-EDGE = 9450
+# Column edge: the supply straps, then three lines on Metal3 0.43 um apart to keep their load
+# down, and the trim lines of the upper amplifier on Metal5 over those three.
+HALF_WIDTH  = 15000
+EDGE_PITCH  = 630
+STRAP_VSS   = HALF_WIDTH - 420 - 3 * EDGE_PITCH
+STRAP_VDD   = STRAP_VSS - 420
+EDGE        = STRAP_VSS + 420
 
 
 def build_sa(instances):
@@ -1056,11 +1072,10 @@ def sa_trunks(rows, instances, taps, top, bottom):
 # ---------------------------------------------------------------------------
 ENTRY = ["bla", "blba", "vddarray", "blb", "blbb"]   # the array's track order, 1 um apart
 BITLINE_PITCH = 1000
-EDGE_PITCH = 630             # the column's edge lines, 0.43 um apart to keep their load down
-OUTPUT_LINES = (STRAP_VSS + EDGE_PITCH, STRAP_VSS + 3 * EDGE_PITCH)     # upper and lower amplifier
-STATIC_LINES = (STRAP_VSS + 2 * EDGE_PITCH, STRAP_VSS + 4 * EDGE_PITCH, STRAP_VSS + 5 * EDGE_PITCH)
-INPUT_LINE = STRAP_VSS + 6 * EDGE_PITCH                                  # the lower amplifier's inputs
-HALF_WIDTH = INPUT_LINE + 420
+INPUT_LINE   = STRAP_VSS + 3 * EDGE_PITCH           # the lower amplifier's inputs, then its outputs
+SCREEN_LINE  = STRAP_VSS + 2 * EDGE_PITCH
+OUTPUT_LINES = (STRAP_VSS + EDGE_PITCH, INPUT_LINE)  # upper and lower amplifier
+STATIC_LINES = (STRAP_VSS + EDGE_PITCH, SCREEN_LINE, INPUT_LINE)
 TIE_SPACE = 3300              # the well ties' nBuLay of vddarray and vdd 3.2 um apart (NBL.c)
 INPUT_TRUNK = 1260            # the amplifier's input trunks
 
@@ -1204,7 +1219,7 @@ def build_column():
         sheet.stack(1, 3, x, y_inputs, net)
         sheet.vwire("metal3", x, y_inputs - CAP, y_lower, net)
 
-    # the upper amplifier's trim inputs past the lower one, between the outputs, which they screen
+    # the upper amplifier's trim inputs past the lower one on Metal5, over the edge lines
     line_of = {}
     for side, group in ((-1, left_static), (1, right_static)):
         for trunk, x in zip(sorted(group, key=lambda t: abs(t.x)), STATIC_LINES):
@@ -1213,20 +1228,20 @@ def build_column():
             line_of[trunk.net] = side * x
             sheet.vwire("metal3", trunk.x, y_upper + sa_bottom, y - CAP, net)
             link(sheet, net, y, trunk.x, side * x)
-            for where in (trunk.x, side * x):
-                sheet.via(3, where, y, net)
-            sheet.vwire("metal3", side * x, bottom, y + CAP, net)
+            sheet.via(3, trunk.x, y, net)
+            sheet.via(4, side * x, y, net)
+            sheet.vwire("metal5", side * x, bottom, y + CAP, net)
             if trunk.net != "tm":
-                sheet.label("metal3", side * x, bottom + 200, net)
+                sheet.label("metal5", side * x, bottom + 200, net)
     for trunk in trims:
         net = lower[trunk.net]
         if trunk.net == "tm":
             y = bottom + 600
             sheet.vwire("metal3", trunk.x, y_lower + sa_bottom, y - CAP, net)
             link(sheet, net, y, trunk.x, line_of["tm"])
-            for where in (trunk.x, line_of["tm"]):
-                sheet.via(3, where, y, net)
-            sheet.label("metal3", line_of["tm"], bottom + 200, net)
+            sheet.via(3, trunk.x, y, net)
+            sheet.via(4, line_of["tm"], y, net)
+            sheet.label("metal5", line_of["tm"], bottom + 200, net)
         else:
             sheet.vwire("metal3", trunk.x, y_lower + sa_bottom, bottom, net)
             sheet.label("metal3", trunk.x, bottom + 200, net)
@@ -1251,13 +1266,12 @@ def build_column():
             sheet.vwire("metal3", side * x, y_lower + sa_bottom, bottom, net)
         sheet.label("metal3", -x, bottom + 200, net)
 
-    # Past the upper amplifier, a grounded line screens port B's inputs from its outputs, which
-    # otherwise put 0.75 fF on each input across 3 um (extracted).
+    # A grounded line screens port B's inputs from the upper amplifier's outputs, which otherwise
+    # put 0.75 fF on each input across 3 um (extracted), and the two ports' outputs from each other.
     y_tie = y_out - 1400
     for side in (-1, 1):
-        x = side * STATIC_LINES[1]
-        below = next(jogs[trunk.net] for trunk in trims if line_of.get(trunk.net) == x)
-        sheet.vwire("metal3", x, below + CAP + 2 * SPACE2, y_tie + CAP, "vss")
+        x = side * SCREEN_LINE
+        sheet.vwire("metal3", x, bottom, y_tie + CAP, "vss")
         sheet.vwire("metal3", side * STRAP_VSS, y_tie - CAP, y_upper, "vss")
         link(sheet, "vss", y_tie, side * STRAP_VSS, x)
         sheet.via(3, x, y_tie, "vss")
