@@ -492,6 +492,9 @@ def mirror_fingers(fingers):
 # Trunks between the rows' tracks
 # ---------------------------------------------------------------------------
 SPACE2 = 210
+SAE_TRUNK   = 2520
+FIRST_NODE  = SAE_TRUNK - 630
+SECOND_NODE = SAE_TRUNK + 630
 
 
 class Trunk:
@@ -996,16 +999,15 @@ def sa_trunks(rows, instances, taps, top, bottom):
     add(Trunk("inn", [g("input_lower", 3), g("input_lower", 0)], -840, ends=[y_cross]),
         Trunk("inp", [g("input_lower", 2), g("input_lower", 0)], 840, ends=[y_cross]))
 
-    # first-stage nodes, one trunk on each side and a link between them
+    # First-stage nodes, one trunk on each side and a link between them. The trunks stand 0.63 um
+    # off the sense-enable trunk between them, which carried 14 fF from fn and fp at 0.42 um.
     y_fn, y_fp = s("control_lower", 0).y, s("control_lower", 1).y
-    add(Trunk("fn", [s("reset", 0), g("control_upper", 0), s("control_lower", 0), g("latch", 0), s("input_upper", 0)],
-              -2100, ends=[y_fn]),
-        Trunk("fp", [s("reset", 0), g("control_upper", 0), s("control_lower", 0), g("latch", 0), s("input_upper", 0)],
-              2100, ends=[y_fp]))
-    add(Trunk("fp", [s("control_upper", 0), g("control_lower", 0), s("input_lower", 0), g("switch", 0)], -2940,
-              ends=[y_fp]),
-        Trunk("fn", [s("control_upper", 0), g("control_lower", 0), s("input_lower", 0), g("switch", 0)], 2940,
-              ends=[y_fn]))
+    upper_hooks = [s("reset", 0), g("control_upper", 0), s("control_lower", 0), g("latch", 0), s("input_upper", 0)]
+    lower_hooks = [s("control_upper", 0), g("control_lower", 0), s("input_lower", 0), g("switch", 0)]
+    first = (Trunk("fn", upper_hooks, -FIRST_NODE, ends=[y_fn]), Trunk("fp", upper_hooks, FIRST_NODE, ends=[y_fp]))
+    second = (Trunk("fp", lower_hooks, -SECOND_NODE, ends=[y_fp]), Trunk("fn", lower_hooks, SECOND_NODE, ends=[y_fn]))
+    add(*first)
+    add(*second)
 
     # latch nodes and output buffers
     y_outp, y_outn = g("control_upper", 0).y, g("control_upper", 0).y - PITCH
@@ -1013,8 +1015,8 @@ def sa_trunks(rows, instances, taps, top, bottom):
         Trunk("latchn", [s("reset", 0), s("latch", 0)], 840, ends=[y_outn]))
     add(Trunk("latchn", [g("reset", 0), g("latch", 0)], -420, ends=[y_outn]),
         Trunk("latchp", [g("reset", 0), g("latch", 0)], 420, ends=[y_outp]))
-    buffer_in = (Trunk("latchn", [g("reset", 0), g("latch", 0)], 3360, ends=[y_outn]),
-                 Trunk("latchp", [g("reset", 0), g("latch", 0)], -3360, ends=[y_outp]))
+    buffer_in = (Trunk("latchn", [g("reset", 0), g("latch", 0)], SECOND_NODE + 630, ends=[y_outn]),
+                 Trunk("latchp", [g("reset", 0), g("latch", 0)], -SECOND_NODE - 630, ends=[y_outp]))
     middle = (Trunk("midn", [s("reset", 0), g("reset", 0), s("latch", 0), g("latch", 0)], 4200),
               Trunk("midp", [s("reset", 0), g("reset", 0), s("latch", 0), g("latch", 0)], -4200))
     buffer_out = (Trunk("outn", [s("reset", 0), s("latch", 0)], 5040, ends=[y_outn]),
@@ -1026,8 +1028,8 @@ def sa_trunks(rows, instances, taps, top, bottom):
     y_sae = g("latch", 1).y
     sae_tracks = [g("equalizer", 0), g("reset", 0)] + carrying("sae", ["latch", "switch"])
     sae_tracks += carrying("sae", ["input_upper", "input_lower"], "s")
-    add(Trunk("sae", sae_tracks, -2520, ends=[y_sae]), Trunk("sae", sae_tracks, 2520, ends=[y_sae]))
-    add(Trunk("saeb", [s("reset", 0), g("reset", 1)], -2940), Trunk("saeb", [s("reset", 0), g("reset", 1)], 2940))
+    add(Trunk("sae", sae_tracks, -SAE_TRUNK, ends=[y_sae]), Trunk("sae", sae_tracks, SAE_TRUNK, ends=[y_sae]))
+    add(Trunk("saeb", [s("reset", 0), g("reset", 1)], -SECOND_NODE), Trunk("saeb", [s("reset", 0), g("reset", 1)], SECOND_NODE))
 
     # pair sources, with the far quarter's source linked across below the switches' gates, where
     # both links lie as far from the input tracks
@@ -1059,10 +1061,10 @@ def sa_trunks(rows, instances, taps, top, bottom):
                 continue
             add(Trunk(net, [track], round(min(xs) / PITCH) * PITCH, ends=[bottom]))
 
-    links += [("fn", y_fn, [-2100, 2940]), ("fp", y_fp, [-2940, 2100]),
+    links += [("fn", y_fn, [first[0], second[1]]), ("fp", y_fp, [second[0], first[1]]),
               ("latchp", y_outp, [buffer_in[1], -840, 420]), ("latchn", y_outn, [-420, 840, buffer_in[0]]),
               ("outp", y_outp, [-EDGE, buffer_out[1]]), ("outn", y_outn, [buffer_out[0], EDGE]),
-              ("sae", y_sae, [-EDGE, -2520, 2520, EDGE]),
+              ("sae", y_sae, [-EDGE, -SAE_TRUNK, SAE_TRUNK, EDGE]),
               ("sp", y_sp, [-6720, 2100]), ("sn", y_sn, [-2100, 6720])]
     return trunks, groups, links
 
