@@ -704,10 +704,11 @@ def ratio(instances, big, small):
 class Taps:
     """A row of substrate or well ties, its Metal1 strapped by a Metal2 track."""
 
-    def __init__(self, kind, net, x1, x2):
+    def __init__(self, kind, net, x1, x2, through=True):
         self.kind, self.net, self.x1, self.x2 = kind, net, x1, x2
         self.height = 1000 if kind == "ntap1" else 780
         self.space = 420
+        self.through = through
 
     def put(self, sheet, top):
         length = self.x2 - self.x1
@@ -715,7 +716,7 @@ class Taps:
         sheet.place(cell, self.x2, top - self.height, 1)
         self.top, self.bottom = top, top - self.height
         self.y = top - self.height // 2
-        self.track = Track(self.y, self.net + "*")
+        self.track = Track(self.y, self.net + ("*" if self.through else ""))
         for x in range(self.x1 + 600, self.x2 - 400, 1000):
             sheet.via(1, x, self.y, self.net)
             self.track.add(self.net, x)
@@ -816,34 +817,56 @@ def widest_tail(instances):
     return (2 * (STRAP_VDD - 600) - ends) // (2 * pitch)
 
 
-def driver_rows(instances):
-    """Trim and half-step inverters, NMOS above PMOS with one gate channel between them.
-
-    Each inverter's two devices share their left edge, so that their gates line up."""
+def driver_rows(instances, zone):
+    """Trim and half-step inverters beside the first stage, in pairs of rows: PMOS above, NMOS
+    below, one gate channel between them. Each pair fills the zone between the first stage's
+    straps and the amplifier's edge."""
     right = ["Xd0", "Xd1", "Xd2", "Xd3", "Xb4", "Xtmb"]
     for name in right:
         if f"{name}n" not in instances or f"{name}p" not in instances:
             fail(f"the trim drivers of the plan ({name}n, {name}p) are not in the schematic")
-    outputs = [instances[f"{name}n"].pin("d") for name in right]
-    outputs += [instances[mirrored(f"{name}n")].pin("d") for name in right]
-    inputs = [instances[f"{name}n"].pin("g") for name in right]
-    inputs += [instances[mirrored(f"{name}n")].pin("g") for name in right]
-    crossing = [net for net in inputs if net in outputs]
-    local = [net for net in inputs if net not in outputs]
-    n_blocks, p_blocks = [], []
+    fingers = {name: math.ceil(instances[f"{name}p"].w / DRIVER_FINGER) for name in right}
+    width = {}
     for name in right:
-        fingers = math.ceil(instances[f"{name}p"].w / DRIVER_FINGER)
-        n_blocks.append((chain(instances, "vss", [f"{name}n"] * fingers), f"{name}n", 300, False))
-        p_blocks.append((chain(instances, "vdd", [f"{name}p"] * fingers), f"{name}p", 300, False))
-    gate_specs = [" ".join(local)] + [net + "*" for net in crossing]
-    n_row = Row("drivers_n", n_blocks, False, gate_specs, [" ".join(outputs), "vss*"], space=1000)
-    p_row = Row("drivers_p", p_blocks, True, [], [" ".join(outputs), "vdd*"], shared_gate=n_row)
-    return n_row, p_row
+        sizes = []
+        for kind in "np":
+            device = instances[f"{name}{kind}"]
+            cell = pcell(device.pcell, w=um(device.w), l=um(device.l), ng=str(fingers[name]))
+            sizes.append(cell.bbox_per_layer(LAYER["activ"]).width())
+        width[name] = max(sizes) + 300
+
+    # first fit, widest first
+    room = zone[1] - zone[0] + 300
+    groups = []
+    for name in sorted(right, key=lambda name: -width[name]):
+        group = next((group for group in groups if sum(width[other] for other in group) + width[name] <= room), None)
+        if group is None:
+            if width[name] > room:
+                fail(f"{name} is wider than the zone beside the first stage")
+            group = []
+            groups.append(group)
+        group.append(name)
+
+    pairs = []
+    for index, group in enumerate(groups):
+        group = [name for name in right if name in group]
+        outputs = [instances[f"{name}n"].pin("d") for name in group]
+        outputs += [instances[mirrored(f"{name}n")].pin("d") for name in group]
+        inputs = [instances[f"{name}n"].pin("g") for name in group]
+        inputs += [instances[mirrored(f"{name}n")].pin("g") for name in group]
+        n_blocks, p_blocks = [], []
+        for name in group:
+            n_blocks.append((chain(instances, "vss", [f"{name}n"] * fingers[name]), f"{name}n", 300, False))
+            p_blocks.append((chain(instances, "vdd", [f"{name}p"] * fingers[name]), f"{name}p", 300, False))
+        p_row = Row(f"drivers_p{index}", p_blocks, False, [" ".join(inputs)], [" ".join(outputs), "vdd"])
+        n_row = Row(f"drivers_n{index}", n_blocks, True, [], [" ".join(outputs), "vss"], shared_gate=p_row)
+        pairs.append((p_row, n_row))
+    return pairs
 
 
-def align_drivers(n_row, p_row):
-    """Puts each inverter's NMOS and PMOS at one x."""
-    x = 300
+def align_drivers(n_row, p_row, start):
+    """Puts each inverter's NMOS and PMOS at one x, from the zone's inner edge outward."""
+    x = start
     n_right = [device for device in n_row.devices if device.x > 0]
     p_right = [device for device in p_row.devices if device.x > 0]
     n_left = [device for device in n_row.devices if device.x <= 0]
@@ -853,6 +876,115 @@ def align_drivers(n_row, p_row):
         n.x = p.x = x
         n_twin.x, p_twin.x = -x - n.size[0], -x - p.size[0]
         x += max(n.size[0], p.size[0]) + 300
+
+
+class Draft:
+    """A sheet that draws nothing, for trial placements."""
+
+    def __getattr__(self, name):
+        return lambda *args, **kwargs: None
+
+
+def core_levels(rows, top):
+    """Heights of the first stage's Metal4: links that reach the amplifier's edge, links inside
+    it, and the landing stubs of the input trunks on Metal5."""
+    y_outp = rows["control_upper"].gate_tracks[0].y
+    y_sp = rows["switch"].edge - 600
+    return {
+        "outp": y_outp, "outn": y_outp - PITCH, "sae": rows["latch"].gate_tracks[1].y,
+        "fn": rows["control_lower"].sd_tracks[0].y, "fp": rows["control_lower"].sd_tracks[1].y,
+        "sp": y_sp, "sn": y_sp - PITCH,
+        "stubs": [rows["input_upper"].gate_tracks[0].y, rows["input_lower"].gate_tracks[2].y,
+                  rows["input_lower"].gate_tracks[3].y, top - 200],
+    }
+
+
+STUB_CLEAR = 360 + WIRE // 2 + SPACE2 + 10     # a Metal4 wire's centre from a trunk's landing stub
+LINK_CLEAR = PITCH
+
+
+def place_drivers(sheet, pairs, zone, taps, levels, instances):
+    """Finds heights for the driver pairs beside the first stage and places them.
+
+    The first pair's PMOS joins the first stage's well, and every further pair has a well of its
+    own with a tie on each side. Every NMOS stays within the latch-up reach of the tie below the
+    first stage, the pairs' output tracks clear the Metal4 that runs to the amplifier's edge, and
+    each pair keeps a free Metal4 height between its rows for every input that crosses over."""
+    edge_links = [levels["outp"], levels["outn"], levels["sae"]]
+    inner_links = [levels["fn"], levels["fp"], levels["sp"], levels["sn"]]
+    reach = taps[1].top + 19500
+    floor = taps[1].top - 420
+    stubs = list(levels["stubs"])
+    start = taps[0].bottom - 420
+    placed = []
+    for index, (p_row, n_row) in enumerate(pairs):
+        outputs = set(p_row.sd_specs[0].split())
+        crossing = sorted(net for net in p_row.gate_specs[0].split() if net in outputs)
+        for step in range(400):
+            top = start - 70 * step
+            trial = Draft()
+            island = None
+            row_top = top
+            if index:
+                island = [Taps("ntap1", "vdd", -zone[1], -zone[0], False), Taps("ntap1", "vdd", zone[0], zone[1], False)]
+                for tap in island:
+                    tap.put(trial, top)
+                row_top = island[0].bottom - 420
+            p_row.put(trial, row_top, instances)
+            n_row.put(trial, row_top, instances)
+            n_top = max(d.top for d in n_row.devices)
+            if n_row.bottom < floor:
+                fail("the trim drivers do not fit beside the first stage")
+            if n_top > reach:
+                continue
+            hooks = [p_row.sd_tracks[0].y, n_row.sd_tracks[0].y]
+            if any(abs(hook - level) < STUB_CLEAR for hook in hooks for level in edge_links):
+                continue
+            heights = []
+            y = hooks[0] - STUB_CLEAR
+            while y >= hooks[1] + STUB_CLEAR and len(heights) < len(crossing):
+                if (all(abs(y - level) >= LINK_CLEAR for level in edge_links + inner_links + heights)
+                        and all(abs(y - stub) >= STUB_CLEAR for stub in stubs)):
+                    heights.append(y)
+                    y -= LINK_CLEAR
+                else:
+                    y -= 10
+            if len(heights) < len(crossing):
+                continue
+            break
+        else:
+            fail(f"no height beside the first stage suits the trim drivers {p_row.name}")
+
+        # the real placement
+        if island:
+            for tap in island:
+                tap.put(sheet, top)
+        p_row.put(sheet, row_top, instances)
+        n_row.put(sheet, row_top, instances)
+        stubs += hooks
+        start = n_row.bottom - 600
+        placed.append((p_row, n_row, island, dict(zip(crossing, heights))))
+    return placed
+
+
+def zone_wells(sheet, placed, core_half, top):
+    """The first pair's PMOS in the first stage's well, every further pair in a well of its own,
+    and pSD over each side's PMOS alone."""
+    for index, (p_row, n_row, island, _) in enumerate(placed):
+        for side in (-1, 1):
+            devices = [device for device in p_row.devices if (device.x > 0) == (side > 0)]
+            left = min(device.left for device in devices)
+            right = max(device.right for device in devices)
+            low = min(device.bottom for device in devices)
+            high = max(device.top for device in devices)
+            if index == 0:
+                inner = side * (core_half + 400)
+                outer = right + 400 if side > 0 else left - 400
+                sheet.box("nwell", inner, low - 400, outer, top)
+            else:
+                tap = island[0 if side < 0 else 1]
+                sheet.box("nwell", left - 400, low - 400, right + 400, tap.top + 400)
+            sheet.box("psd", left - 180, low - 300, right + 180, high + 300)
 
 
 # ---------------------------------------------------------------------------
@@ -882,13 +1014,25 @@ def build_sa(instances):
     sheet = Sheet("sa")
     upper = sa_rows(instances)
     tails = tail_rows(instances)
-    n_row, p_row = driver_rows(instances)
-    rows = upper + tails + [n_row, p_row]
 
-    counts = {}
-    for row in rows:
-        for name in row.names():
-            counts[name] = counts.get(name, 0) + 1
+    def count(rows, counts):
+        for row in rows:
+            for name in row.names():
+                counts[name] = counts.get(name, 0) + 1
+        return counts
+
+    # first stage, then the drivers in the zone beside it
+    counts = count(upper + tails, {})
+    for row in upper + tails:
+        row.build(counts, instances)
+    core_half = max(device.right for row in upper for device in row.devices)
+    core_vdd = -(-(core_half + 420) // 10) * 10
+    core_vss = core_vdd + 420
+    zone = (core_vss + 630, STRAP_VDD - 600)
+    pairs = driver_rows(instances, zone)
+    drivers = [row for pair in pairs for row in pair]
+    count(drivers, counts)
+    rows = upper + tails + drivers
     placed = {name for name in counts if not name.startswith("dummy")}
     missing = sorted(set(instances) - placed)
     unknown = sorted(placed - set(instances))
@@ -896,25 +1040,29 @@ def build_sa(instances):
         fail(f"the placement leaves out instances of spice/sa.spice: {', '.join(missing)}")
     if unknown:
         fail(f"the placement names instances that spice/sa.spice lacks: {', '.join(unknown)}")
-    for row in rows:
+    for row in drivers:
         row.build(counts, instances)
-    align_drivers(n_row, p_row)
+    for p_row, n_row in pairs:
+        align_drivers(n_row, p_row, zone[0])
 
     # rows and ties, from the input side down
     half = max(device.right for row in rows for device in row.devices)
     if half + 600 > STRAP_VDD:
         fail(f"the amplifier is {2 * half / 1000:.2f} um wide, more than its supply straps allow")
-    taps = [Taps("ntap1", "vdd", -half, half), Taps("ptap1", "vss", -half, half),
-            Taps("ptap1", "vss", -half, half), Taps("ntap1", "vdd", -half, half)]
-    order = [taps[0]] + upper + [taps[1]] + tails + [taps[2], n_row, p_row, taps[3]]
+    taps = [Taps("ntap1", "vdd", -half, half), Taps("ptap1", "vss", -half, half), Taps("ptap1", "vss", -half, half)]
+    order = [taps[0]] + upper + [taps[1]] + tails + [taps[2]]
     bottom = stack(sheet, order, instances) - 420
     top = 0
+    named = {row.name: row for row in rows}
+    levels = core_levels(named, top)
+    zoned = place_drivers(sheet, pairs, zone, taps, levels, instances)
+    islands = [tap for _, _, island, _ in zoned if island for tap in island]
     for row in rows:
         row.wire(sheet)
 
     # trunks
-    named = {row.name: row for row in rows}
-    trunks, groups, links = sa_trunks(named, instances, taps, top, bottom)
+    trunks, groups, links = sa_trunks(named, instances, taps, top, bottom, levels, zoned, islands,
+                                      (core_vdd, core_vss))
     assign(trunks, groups)
     draw_trunks(sheet, trunks)
     for trunk in trunks:
@@ -922,18 +1070,19 @@ def build_sa(instances):
             sheet.vwire("metal3", trunk.x, top - 345, top + CAP, trunk.net)
             sheet.stack(3, 5, trunk.x, top - 200, trunk.net)
     for index, (net, y, xs) in enumerate(links):
+        ends = [x for x in xs if isinstance(x, Trunk)]
         xs = [x.x if isinstance(x, Trunk) else x for x in xs]
         links[index] = (net, y, xs)
         link(sheet, net, y, min(xs), max(xs))
-        for x in xs:
-            if any(trunk.net == net and trunk.x == x for trunk in trunks):
-                sheet.via(3, x, y, net)
-    tracks = [track for item in order for track in item.tracks]
+        for trunk in ends:
+            sheet.via(3 if trunk.metal == 3 else 4, trunk.x, y, net)
+    tracks = [track for item in order + drivers + islands for track in item.tracks]
     draw_tracks(sheet, tracks, "amplifier")
 
     # wells and implants
-    wells(sheet, [taps[0]] + upper[:4], half)
-    wells(sheet, [p_row, taps[3]], half)
+    wells(sheet, [taps[0]] + upper[:4], core_half)
+    sheet.box("nwell", -half - 400, taps[0].bottom - 400, half + 400, taps[0].top + 400)
+    zone_wells(sheet, zoned, core_half, taps[0].top + 400)
     return sheet, order, top, bottom, trunks, links
 
 
@@ -951,7 +1100,7 @@ def wells(sheet, items, half):
             sheet.box("psd", left - 180, low - 300, right + 180, high + 300)
 
 
-def sa_trunks(rows, instances, taps, top, bottom):
+def sa_trunks(rows, instances, taps, top, bottom, levels, zoned, islands, core_straps):
     trunks, groups, links = [], [], []
 
     def g(row, index):
@@ -971,16 +1120,24 @@ def sa_trunks(rows, instances, taps, top, bottom):
         trunks.extend(group)
         groups.append(list(group))
 
-    # supply straps
-    every = [track for row in rows.values() for track in row.tracks] + [tap.track for tap in taps]
-    for net, x in (("vdd", STRAP_VDD), ("vss", STRAP_VSS)):
+    # Supply straps: the first stage's own at its edge, the outer ones for the tails, the drivers
+    # and the ties. The first stage's tracks stop at its straps, clear of the drivers beside it.
+    tails = [r for r in rows if r.startswith("tail")]
+    drivers = [r for r in rows if r.startswith("drivers")]
+    core = [r for r in rows if r not in tails + drivers]
+    core_tracks = [track for name in core for track in rows[name].tracks] + [taps[0].track, taps[1].track]
+    outer_tracks = [track for name in tails + drivers for track in rows[name].tracks]
+    outer_tracks += [tap.track for tap in taps + islands]
+    straps = [(core_tracks, "vdd", core_straps[0], taps[1].y), (core_tracks, "vss", core_straps[1], taps[1].y),
+              (outer_tracks, "vdd", STRAP_VDD, bottom), (outer_tracks, "vss", STRAP_VSS, bottom)]
+    for every, net, x, low in straps:
         for side in (-1, 1):
             hooks = [track for track in every if any(name == net and where in (0, side) for name, where in track.points)
                      or (net in track.through and not track.points)]
             hooks = [track for track in hooks if fits_track(track, net, side * x)]
             for track in hooks:
                 track.add(net, side * x)
-            trunks.append(Trunk(net, hooks, side * x, ends=[top, bottom], fixed=True))
+            trunks.append(Trunk(net, hooks, side * x, ends=[top, low], fixed=True))
 
     # centre trunks
     trunks.append(Trunk("tl", carrying("tl", ["switch"] + [r for r in rows if r.startswith("tail")], "s"), 0, fixed=True))
@@ -1001,7 +1158,7 @@ def sa_trunks(rows, instances, taps, top, bottom):
 
     # First-stage nodes, one trunk on each side and a link between them. The trunks stand 0.63 um
     # off the sense-enable trunk between them, which carried 14 fF from fn and fp at 0.42 um.
-    y_fn, y_fp = s("control_lower", 0).y, s("control_lower", 1).y
+    y_fn, y_fp = levels["fn"], levels["fp"]
     upper_hooks = [s("reset", 0), g("control_upper", 0), s("control_lower", 0), g("latch", 0), s("input_upper", 0)]
     lower_hooks = [s("control_upper", 0), g("control_lower", 0), s("input_lower", 0), g("switch", 0)]
     first = (Trunk("fn", upper_hooks, -FIRST_NODE, ends=[y_fn]), Trunk("fp", upper_hooks, FIRST_NODE, ends=[y_fp]))
@@ -1010,11 +1167,13 @@ def sa_trunks(rows, instances, taps, top, bottom):
     add(*second)
 
     # latch nodes and output buffers
-    y_outp, y_outn = g("control_upper", 0).y, g("control_upper", 0).y - PITCH
-    add(Trunk("latchp", [s("reset", 0), s("latch", 0)], -840, ends=[y_outp]),
-        Trunk("latchn", [s("reset", 0), s("latch", 0)], 840, ends=[y_outn]))
-    add(Trunk("latchn", [g("reset", 0), g("latch", 0)], -420, ends=[y_outn]),
-        Trunk("latchp", [g("reset", 0), g("latch", 0)], 420, ends=[y_outp]))
+    y_outp, y_outn = levels["outp"], levels["outn"]
+    drains = (Trunk("latchp", [s("reset", 0), s("latch", 0)], -840, ends=[y_outp]),
+              Trunk("latchn", [s("reset", 0), s("latch", 0)], 840, ends=[y_outn]))
+    gates = (Trunk("latchn", [g("reset", 0), g("latch", 0)], -420, ends=[y_outn]),
+             Trunk("latchp", [g("reset", 0), g("latch", 0)], 420, ends=[y_outp]))
+    add(*drains)
+    add(*gates)
     buffer_in = (Trunk("latchn", [g("reset", 0), g("latch", 0)], SECOND_NODE + 630, ends=[y_outn]),
                  Trunk("latchp", [g("reset", 0), g("latch", 0)], -SECOND_NODE - 630, ends=[y_outp]))
     middle = (Trunk("midn", [s("reset", 0), g("reset", 0), s("latch", 0), g("latch", 0)], 4200),
@@ -1025,47 +1184,60 @@ def sa_trunks(rows, instances, taps, top, bottom):
         add(*group)
 
     # sense enable and its bus
-    y_sae = g("latch", 1).y
+    y_sae = levels["sae"]
     sae_tracks = [g("equalizer", 0), g("reset", 0)] + carrying("sae", ["latch", "switch"])
     sae_tracks += carrying("sae", ["input_upper", "input_lower"], "s")
-    add(Trunk("sae", sae_tracks, -SAE_TRUNK, ends=[y_sae]), Trunk("sae", sae_tracks, SAE_TRUNK, ends=[y_sae]))
+    enable = (Trunk("sae", sae_tracks, -SAE_TRUNK, ends=[y_sae]), Trunk("sae", sae_tracks, SAE_TRUNK, ends=[y_sae]))
+    add(*enable)
     add(Trunk("saeb", [s("reset", 0), g("reset", 1)], -SECOND_NODE), Trunk("saeb", [s("reset", 0), g("reset", 1)], SECOND_NODE))
 
     # pair sources, with the far quarter's source linked across below the switches' gates, where
     # both links lie as far from the input tracks
-    y_sp = rows["switch"].edge - 600
-    y_sn = y_sp - PITCH
+    y_sp, y_sn = levels["sp"], levels["sn"]
     sources = [s("equalizer", 0), s("input_upper", 1), s("switch", 0)]
-    sources += carrying("sp", [r for r in rows if r.startswith("tail")], "s")
-    add(Trunk("sp", sources, -6720, ends=[y_sp]), Trunk("sn", sources, 6720, ends=[y_sn]))
-    add(Trunk("sn", [s("input_lower", 1)], -2100, ends=[y_sn]), Trunk("sp", [s("input_lower", 1)], 2100, ends=[y_sp]))
+    sources += carrying("sp", tails, "s")
+    outer = (Trunk("sp", sources, -(core_straps[0] - 840), ends=[y_sp]),
+             Trunk("sn", sources, core_straps[0] - 840, ends=[y_sn]))
+    inner = (Trunk("sn", [s("input_lower", 1)], -2100, ends=[y_sn]), Trunk("sp", [s("input_lower", 1)], 2100, ends=[y_sp]))
+    add(*outer)
+    add(*inner)
     add(Trunk("vss", [s("switch", 0), taps[1].track], -840), Trunk("vss", [s("switch", 0), taps[1].track], 840))
 
     # Trim units and their drivers. The unit gates' trunks run on Metal5, out of reach of the
     # switching Metal3 trunks beside them: on Metal3, sp beside b0 and b1 and sae beside b1 made
-    # the two small bits 14 % weak, and every fourth step 3.3 mV at tt (extracted trimdac).
-    tail_names = [r for r in rows if r.startswith("tail")]
-    for name in ("Xd0", "Xd1", "Xd2", "Xd3", "Xb4", "Xtmb"):
-        pair = []
-        for device_name in (mirrored(f"{name}n"), f"{name}n"):
-            net = instances[device_name].pin("d")
-            hooks = carrying(net, tail_names) + [s("drivers_n", 0), s("drivers_p", 0)]
-            hooks += [track for track in rows["drivers_n"].gate_tracks if net in track.through]
-            strip = next(x for device in rows["drivers_n"].devices for x, _, _, strip_net in device.strips
-                         if strip_net == net)
-            pair.append(Trunk(net, hooks, round(strip / PITCH) * PITCH, metal=5))
-        add(*pair)
-    for track in rows["drivers_n"].gate_tracks[:1]:
-        for (net, side), xs in sorted(track.points.items()):
-            if any(trunk.net == net for trunk in trunks):
-                continue
-            add(Trunk(net, [track], round(min(xs) / PITCH) * PITCH, ends=[bottom]))
+    # the two small bits 14 % weak, and every fourth step 3.3 mV at tt (extracted trimdac). Each
+    # inverter's input comes on Metal3, from the amplifier's foot or across the first stage on
+    # Metal4 from the output of its partner on the other side.
+    outputs, inputs, heights = {}, {}, {}
+    for p_row, n_row, _, crossing in zoned:
+        heights.update(crossing)
+        names = [finger.name[:-1] for device in n_row.devices for finger in device.fingers if device.x > 0]
+        for name in dict.fromkeys(names):
+            pair_out, pair_in = [], []
+            for device_name in (mirrored(f"{name}n"), f"{name}n"):
+                device = instances[device_name]
+                net, gate = device.pin("d"), device.pin("g")
+                strip = next(x for row_device in n_row.devices for x, _, _, strip_net in row_device.strips
+                             if strip_net == net)
+                centre = next((left + right) // 2 for row_device in n_row.devices
+                              for left, right, gate_net in row_device.gates if gate_net == gate)
+                hooks = carrying(net, tails) + [n_row.sd_tracks[0], p_row.sd_tracks[0]]
+                outputs[net] = Trunk(net, hooks, round(strip / PITCH) * PITCH,
+                                     ends=[crossing[net]] if net in crossing else [], metal=5)
+                inputs[gate] = Trunk(gate, [p_row.gate_tracks[0]], round(centre / PITCH) * PITCH,
+                                     ends=[crossing[gate]] if gate in crossing else [bottom])
+                pair_out.append(outputs[net])
+                pair_in.append(inputs[gate])
+            add(*pair_out)
+            add(*pair_in)
 
     links += [("fn", y_fn, [first[0], second[1]]), ("fp", y_fp, [second[0], first[1]]),
-              ("latchp", y_outp, [buffer_in[1], -840, 420]), ("latchn", y_outn, [-420, 840, buffer_in[0]]),
+              ("latchp", y_outp, [buffer_in[1], drains[0], gates[1]]),
+              ("latchn", y_outn, [gates[0], drains[1], buffer_in[0]]),
               ("outp", y_outp, [-EDGE, buffer_out[1]]), ("outn", y_outn, [buffer_out[0], EDGE]),
-              ("sae", y_sae, [-EDGE, -SAE_TRUNK, SAE_TRUNK, EDGE]),
-              ("sp", y_sp, [-6720, 2100]), ("sn", y_sn, [-2100, 6720])]
+              ("sae", y_sae, [-EDGE, enable[0], enable[1], EDGE]),
+              ("sp", y_sp, [outer[0], inner[1]]), ("sn", y_sn, [inner[0], outer[1]])]
+    links += [(net, y, [outputs[net], inputs[net]]) for net, y in heights.items()]
     return trunks, groups, links
 
 
