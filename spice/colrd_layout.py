@@ -901,6 +901,7 @@ def core_levels(rows, top):
 
 STUB_CLEAR = 360 + WIRE // 2 + SPACE2 + 10     # a Metal4 wire's centre from a trunk's landing stub
 LINK_CLEAR = PITCH
+LATCH_UP_REACH = 19500                          # N+ active from a substrate tie (LU.b, 20 um)
 
 
 def place_drivers(sheet, pairs, zone, taps, levels, instances):
@@ -912,7 +913,7 @@ def place_drivers(sheet, pairs, zone, taps, levels, instances):
     each pair keeps a free Metal4 height between its rows for every input that crosses over."""
     edge_links = [levels["outp"], levels["outn"], levels["sae"]]
     inner_links = [levels["fn"], levels["fp"], levels["sp"], levels["sn"]]
-    reach = taps[1].top + 19500
+    reach = taps[1].top + LATCH_UP_REACH
     floor = taps[1].top - 420
     stubs = list(levels["stubs"])
     start = taps[0].bottom - 420
@@ -1049,8 +1050,14 @@ def build_sa(instances):
     half = max(device.right for row in rows for device in row.devices)
     if half + 600 > STRAP_VDD:
         fail(f"the amplifier is {2 * half / 1000:.2f} um wide, more than its supply straps allow")
+    # The tie under the tails is left out while the tie above them reaches every tail finger.
     taps = [Taps("ntap1", "vdd", -half, half), Taps("ptap1", "vss", -half, half), Taps("ptap1", "vss", -half, half)]
-    order = [taps[0]] + upper + [taps[1]] + tails + [taps[2]]
+    order = [taps[0]] + upper + [taps[1]] + tails
+    stack(Draft(), order, instances)
+    if taps[1].bottom - min(device.bottom for row in tails for device in row.devices) > LATCH_UP_REACH:
+        order.append(taps[2])
+    else:
+        taps.pop()
     bottom = stack(sheet, order, instances) - 420
     top = 0
     named = {row.name: row for row in rows}
