@@ -1253,10 +1253,10 @@ def sa_trunks(rows, instances, taps, top, bottom, levels, zoned, islands, core_s
 # ---------------------------------------------------------------------------
 ENTRY = ["bla", "blba", "vddarray", "blb", "blbb"]   # the array's track order, 1 um apart
 BITLINE_PITCH = 1000
-INPUT_LINE   = STRAP_VSS + 3 * EDGE_PITCH           # the lower amplifier's inputs, then its outputs
+INPUT_LINE   = STRAP_VSS + 3 * EDGE_PITCH           # the lower amplifier's inputs on Metal5, then its outputs
 SCREEN_LINE  = STRAP_VSS + 2 * EDGE_PITCH
 OUTPUT_LINES = (STRAP_VSS + EDGE_PITCH, INPUT_LINE)  # upper and lower amplifier
-STATIC_LINES = (STRAP_VSS + EDGE_PITCH, SCREEN_LINE, INPUT_LINE)
+STATIC_LINES = (STRAP_VSS, STRAP_VSS + EDGE_PITCH, SCREEN_LINE)
 TIE_SPACE = 3300              # the well ties' nBuLay of vddarray and vdd 3.2 um apart (NBL.c)
 INPUT_TRUNK = 1260            # the amplifier's input trunks
 
@@ -1332,7 +1332,7 @@ def build_column():
     for net in (bla, blba, blb, blbb):
         link(sheet, net, turn[net], entry[net], target[net])
         sheet.via(3, entry[net], turn[net], net)
-        sheet.via(3, target[net], turn[net], net)
+        sheet.via(3 if net in (bla, blba) else 4, target[net], turn[net], net)
 
     # port A's precharge, mirror-symmetric like the amplifier below it
     y_pre_a = y_bla - 700
@@ -1354,8 +1354,6 @@ def build_column():
     y_amplifier = well_tie.bottom - TIE_SPACE
     for net in (bla, blba):
         trunks.append(Trunk(net, [port_a.sd_tracks[0]], target[net], ends=[turn[net], y_amplifier], fixed=True))
-    for net in (blb, blbb):
-        trunks.append(Trunk(net, [], target[net], ends=[y_out, y_amplifier], fixed=True))
     trunks.append(Trunk(supply, [port_b.sd_tracks[1], port_a.sd_tracks[1], well_tie.track], 0, ends=[-650],
                         fixed=True))
     trunks.append(Trunk(pre_b, [port_b.gate_tracks[0]], entry[blb] + BITLINE_PITCH // 2, ends=[y_pre_b], fixed=True))
@@ -1389,13 +1387,14 @@ def build_column():
     sheet.place(amplifier.cell, 0, y_lower)
     bottom = y_lower + sa_bottom - 1700
 
-    # the lower amplifier's inputs: past the upper one at the edges, in under the outputs on Metal1
+    # The lower amplifier's inputs pass the upper one on Metal5 at the edges, which took 4.4 fF
+    # off each against Metal3 beside the screen, and come in under the outputs on Metal1.
     for net, x in ((blb, -INPUT_TRUNK), (blbb, INPUT_TRUNK)):
         side = 1 if x > 0 else -1
         sheet.box("metal2", side * (STRAP_VSS - 150), y_inputs - 350, side * (OUTPUT_LINES[0] + 250), y_inputs + 350, "vss")
         sheet.via(2, side * STRAP_VSS, y_inputs, "vss")
-        sheet.vwire("metal3", target[net], turn[net] + CAP, y_inputs, net)
-        sheet.stack(1, 3, target[net], y_inputs, net)
+        sheet.vwire("metal5", target[net], turn[net] + CAP, y_inputs - CAP, net)
+        sheet.stack(1, 5, target[net], y_inputs, net)
         sheet.hwire("metal1", y_inputs, min(target[net], x) - CAP, max(target[net], x) + CAP, net, width=WIRE)
         sheet.stack(1, 3, x, y_inputs, net)
         sheet.vwire("metal3", x, y_inputs - CAP, y_lower, net)
