@@ -1379,10 +1379,22 @@ def build_column():
     trims.sort(key=lambda trunk: trunk.x)
     left_static = [trunk for trunk in trims if trunk.x < 0][:3]
     right_static = [trunk for trunk in trims if trunk not in left_static]
-    pairs = zip(sorted(left_static, key=lambda t: abs(t.x)), sorted(right_static, key=lambda t: abs(t.x)))
-    turns = [trunk for pair in pairs for trunk in pair]
-    jogs = {trunk.net: channel - PITCH * index for index, trunk in enumerate(turns)}
-    y_inputs = channel - PITCH * len(trims) - 600
+    line_of = {}
+    for side, group in ((-1, left_static), (1, right_static)):
+        for trunk, x in zip(sorted(group, key=lambda t: abs(t.x)), STATIC_LINES):
+            line_of[trunk.net] = side * x
+
+    # jogs that do not overlap share a height
+    levels, jogs = [], {}
+    for trunk in sorted(trims, key=lambda t: -abs(line_of[t.net] - t.x)):
+        span = (min(trunk.x, line_of[trunk.net]) - CAP - SPACE2, max(trunk.x, line_of[trunk.net]) + CAP + SPACE2)
+        index = next((index for index, level in enumerate(levels)
+                      if all(span[1] < low or span[0] > high for low, high in level)), len(levels))
+        if index == len(levels):
+            levels.append([])
+        levels[index].append(span)
+        jogs[trunk.net] = channel - PITCH * index
+    y_inputs = channel - PITCH * len(levels) - 600
     y_lower = y_inputs - 900
     sheet.place(amplifier.cell, 0, y_lower)
     bottom = y_lower + sa_bottom - 1700
@@ -1400,19 +1412,15 @@ def build_column():
         sheet.vwire("metal3", x, y_inputs - CAP, y_lower, net)
 
     # the upper amplifier's trim inputs past the lower one on Metal5, over the edge lines
-    line_of = {}
-    for side, group in ((-1, left_static), (1, right_static)):
-        for trunk, x in zip(sorted(group, key=lambda t: abs(t.x)), STATIC_LINES):
-            net = upper[trunk.net]
-            y = jogs[trunk.net]
-            line_of[trunk.net] = side * x
-            sheet.vwire("metal3", trunk.x, y_upper + sa_bottom, y - CAP, net)
-            link(sheet, net, y, trunk.x, side * x)
-            sheet.via(3, trunk.x, y, net)
-            sheet.via(4, side * x, y, net)
-            sheet.vwire("metal5", side * x, bottom, y + CAP, net)
-            if trunk.net != "tm":
-                sheet.label("metal5", side * x, bottom + 200, net)
+    for trunk in trims:
+        net, y, x = upper[trunk.net], jogs[trunk.net], line_of[trunk.net]
+        sheet.vwire("metal3", trunk.x, y_upper + sa_bottom, y - CAP, net)
+        link(sheet, net, y, trunk.x, x)
+        sheet.via(3, trunk.x, y, net)
+        sheet.via(4, x, y, net)
+        sheet.vwire("metal5", x, bottom, y + CAP, net)
+        if trunk.net != "tm":
+            sheet.label("metal5", x, bottom + 200, net)
     for trunk in trims:
         net = lower[trunk.net]
         if trunk.net == "tm":
