@@ -1203,8 +1203,8 @@ def sa_trunks(rows, instances, taps, top, bottom, levels, zoned, islands, core_s
     y_sp, y_sn = levels["sp"], levels["sn"]
     sources = [s("equalizer", 0), s("input_upper", 1), s("switch", 0)]
     sources += carrying("sp", tails, "s")
-    outer = (Trunk("sp", sources, -(core_straps[0] - 840), ends=[y_sp]),
-             Trunk("sn", sources, core_straps[0] - 840, ends=[y_sn]))
+    outer = (Trunk("sp", sources, -(core_straps[0] - 630), ends=[y_sp]),
+             Trunk("sn", sources, core_straps[0] - 630, ends=[y_sn]))
     inner = (Trunk("sn", [s("input_lower", 1)], -2100, ends=[y_sn]), Trunk("sp", [s("input_lower", 1)], 2100, ends=[y_sp]))
     add(*outer)
     add(*inner)
