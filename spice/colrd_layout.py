@@ -136,7 +136,8 @@ COLUMN = read_subcircuits(HERE / "colrd.spice").get("colrd") or fail("spice/colr
 # ---------------------------------------------------------------------------
 # Mirror about the centre line
 # ---------------------------------------------------------------------------
-PAIRS = [("Xpa1", "Xpa2"), ("Xpb1", "Xpb2"), ("Xm1", "Xm2"), ("Xneut1", "Xneut2"), ("Xsw1", "Xsw2"), ("Xr1", "Xr2"), ("Xc1", "Xc2"), ("Xhp", "Xhn"),
+PAIRS = [("Xpa1", "Xpa2"), ("Xpb1", "Xpb2"), ("Xm1", "Xm2"), ("Xneut1", "Xneut2"),
+         ("Xsw1", "Xsw2"), ("Xr1", "Xr2"), ("Xc1", "Xc2"), ("Xhp", "Xhn"),
          ("Xfix", "Xdum"), ("Xhalf", "Xhalfd"), ("Xlp1", "Xlp2"), ("Xln1", "Xln2"),
          ("Xmr1", "Xmr2"), ("Xtmbn", "Xtmdn"), ("Xtmbp", "Xtmdp"), ("Xop1n", "Xon1n"), ("Xop1p", "Xon1p"),
          ("Xop2n", "Xon2n"), ("Xop2p", "Xon2p")]
@@ -927,7 +928,8 @@ def place_drivers(sheet, pairs, zone, taps, levels, instances):
             island = None
             row_top = top
             if index:
-                island = [Taps("ntap1", "vdd", -zone[1], -zone[0], False), Taps("ntap1", "vdd", zone[0], zone[1], False)]
+                island = [Taps("ntap1", "vdd", -zone[1], -zone[0], through=False),
+                          Taps("ntap1", "vdd", zone[0], zone[1], through=False)]
                 for tap in island:
                     tap.put(trial, top)
                 row_top = island[0].bottom - 420
@@ -971,7 +973,7 @@ def place_drivers(sheet, pairs, zone, taps, levels, instances):
 def zone_wells(sheet, placed, core_half, top):
     """The first pair's PMOS in the first stage's well, every further pair in a well of its own,
     and pSD over each side's PMOS alone."""
-    for index, (p_row, n_row, island, _) in enumerate(placed):
+    for index, (p_row, _, island, _) in enumerate(placed):
         for side in (-1, 1):
             devices = [device for device in p_row.devices if (device.x > 0) == (side > 0)]
             left = min(device.left for device in devices)
@@ -1003,7 +1005,7 @@ def stack(sheet, items, instances, top=0):
 
 
 # Column edge: the supply straps, then three lines on Metal3 0.43 um apart to keep their load
-# down, and the trim lines of the upper amplifier on Metal5 over those three.
+# down. The upper amplifier's trim lines run on Metal5 over the outer strap and the two inner lines.
 HALF_WIDTH  = 15000
 EDGE_PITCH  = 630
 STRAP_VSS   = HALF_WIDTH - 420 - 3 * EDGE_PITCH
@@ -1029,7 +1031,7 @@ def build_sa(instances):
     core_half = max(device.right for row in upper for device in row.devices)
     core_vdd = -(-(core_half + 420) // 10) * 10
     core_vss = core_vdd + 420
-    zone = (core_vss + 630, STRAP_VDD - 600)
+    zone = (core_vss + 630, STRAP_VDD - 600)     # clear of the first stage's tracks
     pairs = driver_rows(instances, zone)
     drivers = [row for pair in pairs for row in pair]
     count(drivers, counts)
@@ -1051,7 +1053,8 @@ def build_sa(instances):
     if half + 600 > STRAP_VDD:
         fail(f"the amplifier is {2 * half / 1000:.2f} um wide, more than its supply straps allow")
     # The tie under the tails is left out while the tie above them reaches every tail finger.
-    taps = [Taps("ntap1", "vdd", -half, half), Taps("ptap1", "vss", -half, half), Taps("ptap1", "vss", -half, half)]
+    taps = [Taps("ntap1", "vdd", -half, half), Taps("ptap1", "vss", -half, half),
+            Taps("ptap1", "vss", -half, half)]
     order = [taps[0]] + upper + [taps[1]] + tails
     stack(Draft(), order, instances)
     if taps[1].bottom - min(device.bottom for row in tails for device in row.devices) > LATCH_UP_REACH:
@@ -1196,7 +1199,8 @@ def sa_trunks(rows, instances, taps, top, bottom, levels, zoned, islands, core_s
     sae_tracks += carrying("sae", ["input_upper", "input_lower"], "s")
     enable = (Trunk("sae", sae_tracks, -SAE_TRUNK, ends=[y_sae]), Trunk("sae", sae_tracks, SAE_TRUNK, ends=[y_sae]))
     add(*enable)
-    add(Trunk("saeb", [s("reset", 0), g("reset", 1)], -SECOND_NODE), Trunk("saeb", [s("reset", 0), g("reset", 1)], SECOND_NODE))
+    add(Trunk("saeb", [s("reset", 0), g("reset", 1)], -SECOND_NODE),
+        Trunk("saeb", [s("reset", 0), g("reset", 1)], SECOND_NODE))
 
     # pair sources, with the far quarter's source linked across below the switches' gates, where
     # both links lie as far from the input tracks
@@ -1205,7 +1209,8 @@ def sa_trunks(rows, instances, taps, top, bottom, levels, zoned, islands, core_s
     sources += carrying("sp", tails, "s")
     outer = (Trunk("sp", sources, -(core_straps[0] - 630), ends=[y_sp]),
              Trunk("sn", sources, core_straps[0] - 630, ends=[y_sn]))
-    inner = (Trunk("sn", [s("input_lower", 1)], -2100, ends=[y_sn]), Trunk("sp", [s("input_lower", 1)], 2100, ends=[y_sp]))
+    inner = (Trunk("sn", [s("input_lower", 1)], -2100, ends=[y_sn]),
+             Trunk("sp", [s("input_lower", 1)], 2100, ends=[y_sp]))
     add(*outer)
     add(*inner)
     add(Trunk("vss", [s("switch", 0), taps[1].track], -840), Trunk("vss", [s("switch", 0), taps[1].track], 840))
@@ -1253,7 +1258,7 @@ def sa_trunks(rows, instances, taps, top, bottom, levels, zoned, islands, core_s
 # ---------------------------------------------------------------------------
 ENTRY = ["bla", "blba", "vddarray", "blb", "blbb"]   # the array's track order, 1 um apart
 BITLINE_PITCH = 1000
-INPUT_LINE   = STRAP_VSS + 3 * EDGE_PITCH           # the lower amplifier's inputs on Metal5, then its outputs
+INPUT_LINE   = STRAP_VSS + 3 * EDGE_PITCH           # lower amplifier's inputs on Metal5, then its outputs
 SCREEN_LINE  = STRAP_VSS + 2 * EDGE_PITCH
 OUTPUT_LINES = (STRAP_VSS + EDGE_PITCH, INPUT_LINE)  # upper and lower amplifier
 STATIC_LINES = (STRAP_VSS, STRAP_VSS + EDGE_PITCH, SCREEN_LINE)
