@@ -1262,7 +1262,7 @@ INPUT_LINE   = STRAP_VSS + 3 * EDGE_PITCH           # lower amplifier's inputs o
 SCREEN_LINE  = STRAP_VSS + 2 * EDGE_PITCH
 OUTPUT_LINES = (STRAP_VSS + EDGE_PITCH, INPUT_LINE)  # upper and lower amplifier
 STATIC_LINES = (STRAP_VSS, STRAP_VSS + EDGE_PITCH, SCREEN_LINE)
-TIE_SPACE = 3300              # the well ties' nBuLay of vddarray and vdd 3.2 um apart (NBL.c)
+WELL_SPACE = 2450             # precharge PMOS to the amplifier's tie, the wells 2.2 um off its nBuLay (NBL.d)
 INPUT_TRUNK = 1260            # the amplifier's input trunks
 
 
@@ -1319,11 +1319,13 @@ def build_column():
     y_pre_b = -1300
     port_b.put(sheet, y_pre_b - 400, instances)
     port_b.wire(sheet)
+    well_tie = Taps("ntap1", supply, -3000, 3000)
+    well_tie.put(sheet, port_b.bottom - 420)
 
     # swizzle: port B out to the column edges, port A about the centre line. A supply wire screens
     # port A's turns from port B's, and dummies give each outer bitline the supply neighbour that the
     # inner one has on its way in.
-    y_out = port_b.bottom - 700
+    y_out = well_tie.bottom - 700
     y_screen = y_out - 840
     y_blba = y_screen - 840
     y_bla = y_blba - 840
@@ -1343,10 +1345,8 @@ def build_column():
     y_pre_a = y_bla - 700
     port_a.put(sheet, y_pre_a - 400, instances)
     port_a.wire(sheet)
-    well_tie = Taps("ntap1", supply, -3000, 3000)
-    well_tie.put(sheet, port_a.bottom - 420)
     devices = port_a.devices + port_b.devices
-    sheet.box("nwell", -3400, well_tie.bottom - 400, 3400, max(d.top for d in devices) + 400)
+    sheet.box("nwell", -3400, min(d.bottom for d in devices) - 400, 3400, max(d.top for d in devices) + 400)
     for row in (port_a, port_b):
         sheet.box("psd", min(d.left for d in row.devices) - 180, min(d.bottom for d in row.devices) - 300,
                   max(d.right for d in row.devices) + 180, max(d.top for d in row.devices) + 300)
@@ -1356,7 +1356,7 @@ def build_column():
         trunks.append(Trunk(net, [port_b.sd_tracks[0]], entry[net], ends=[-650, turn[net]], fixed=True))
     trunks.append(Trunk(bla, [], entry[bla], ends=[-650, turn[bla]], fixed=True))
     trunks.append(Trunk(blba, [], entry[blba], ends=[-650, turn[blba]], fixed=True))
-    y_amplifier = well_tie.bottom - TIE_SPACE
+    y_amplifier = min(d.bottom for d in port_a.devices) - WELL_SPACE
     for net in (bla, blba):
         trunks.append(Trunk(net, [port_a.sd_tracks[0]], target[net], ends=[turn[net], y_amplifier], fixed=True))
     trunks.append(Trunk(supply, [port_b.sd_tracks[1], port_a.sd_tracks[1], well_tie.track], 0, ends=[-650],
