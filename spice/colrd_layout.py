@@ -901,27 +901,38 @@ def core_levels(rows, top):
 
 
 STUB_CLEAR = 360 + WIRE // 2 + SPACE2 + 10     # a Metal4 wire's centre from a trunk's landing stub
-LINK_CLEAR = PITCH
 LATCH_UP_REACH = 19500                          # N+ active from a substrate tie (LU.b, 20 um)
 
 
-def place_drivers(sheet, pairs, zone, taps, levels, instances):
+def crossings(pairs):
+    """Each pair's inputs that come from an output on the other side."""
+    nets = []
+    for p_row, _ in pairs:
+        outputs = set(p_row.sd_specs[0].split())
+        nets.append(sorted(net for net in p_row.gate_specs[0].split() if net in outputs))
+    return nets
+
+
+def crossing_heights(count, top):
+    """Heights of the crossing inputs, over the well tie at the amplifier's head and below it,
+    where they pass nothing that switches. The first clears the input trunks' landing pads."""
+    first = top - 200 - 200 - SPACE2 - WIRE // 2
+    return [first - PITCH * index for index in range(count)]
+
+
+def place_drivers(sheet, pairs, zone, taps, levels, instances, heights):
     """Finds heights for the driver pairs beside the first stage and places them.
 
     The first pair's PMOS joins the first stage's well, and every further pair has a well of its
     own with a tie on each side. Every NMOS stays within the latch-up reach of the tie below the
-    first stage, the pairs' output tracks clear the Metal4 that runs to the amplifier's edge, and
-    each pair keeps a free Metal4 height between its rows for every input that crosses over."""
+    first stage, and the pairs' output tracks clear the Metal4 that runs to the amplifier's edge."""
     edge_links = [levels["outp"], levels["outn"], levels["sae"]]
-    inner_links = [levels["fn"], levels["fp"], levels["sp"], levels["sn"]]
     reach = taps[1].top + LATCH_UP_REACH
     floor = taps[1].top - 420
-    stubs = list(levels["stubs"])
     start = taps[0].bottom - 420
+    heights = list(heights)
     placed = []
-    for index, (p_row, n_row) in enumerate(pairs):
-        outputs = set(p_row.sd_specs[0].split())
-        crossing = sorted(net for net in p_row.gate_specs[0].split() if net in outputs)
+    for index, ((p_row, n_row), crossing) in enumerate(zip(pairs, crossings(pairs))):
         for step in range(400):
             top = start - 70 * step
             trial = Draft()
@@ -935,24 +946,12 @@ def place_drivers(sheet, pairs, zone, taps, levels, instances):
                 row_top = island[0].bottom - 420
             p_row.put(trial, row_top, instances)
             n_row.put(trial, row_top, instances)
-            n_top = max(d.top for d in n_row.devices)
             if n_row.bottom < floor:
                 fail("the trim drivers do not fit beside the first stage")
-            if n_top > reach:
+            if max(device.top for device in n_row.devices) > reach:
                 continue
             hooks = [p_row.sd_tracks[0].y, n_row.sd_tracks[0].y]
             if any(abs(hook - level) < STUB_CLEAR for hook in hooks for level in edge_links):
-                continue
-            heights = []
-            y = hooks[0] - STUB_CLEAR
-            while y >= hooks[1] + STUB_CLEAR and len(heights) < len(crossing):
-                if (all(abs(y - level) >= LINK_CLEAR for level in edge_links + inner_links + heights)
-                        and all(abs(y - stub) >= STUB_CLEAR for stub in stubs)):
-                    heights.append(y)
-                    y -= LINK_CLEAR
-                else:
-                    y -= 10
-            if len(heights) < len(crossing):
                 continue
             break
         else:
@@ -964,9 +963,8 @@ def place_drivers(sheet, pairs, zone, taps, levels, instances):
                 tap.put(sheet, top)
         p_row.put(sheet, row_top, instances)
         n_row.put(sheet, row_top, instances)
-        stubs += hooks
         start = n_row.bottom - 600
-        placed.append((p_row, n_row, island, dict(zip(crossing, heights))))
+        placed.append((p_row, n_row, island, {net: heights.pop(0) for net in crossing}))
     return placed
 
 
@@ -1052,20 +1050,25 @@ def build_sa(instances):
     half = max(device.right for row in rows for device in row.devices)
     if half + 600 > STRAP_VDD:
         fail(f"the amplifier is {2 * half / 1000:.2f} um wide, more than its supply straps allow")
-    # The tie under the tails is left out while the tie above them reaches every tail finger.
+    # The crossing inputs pass over the head tie and below it, so the first stage starts below
+    # them. The tie under the tails is left out while the tie above them reaches every tail finger.
     taps = [Taps("ntap1", "vdd", -half, half), Taps("ptap1", "vss", -half, half),
             Taps("ptap1", "vss", -half, half)]
     order = [taps[0]] + upper + [taps[1]] + tails
+    top = 0
+    heights = crossing_heights(sum(len(nets) for nets in crossings(pairs)), top)
+    stack(Draft(), order, instances)
+    head = upper[0]
+    head.space = max(head.space, taps[0].bottom - min(heights) + PITCH - CAP)
     stack(Draft(), order, instances)
     if taps[1].bottom - min(device.bottom for row in tails for device in row.devices) > LATCH_UP_REACH:
         order.append(taps[2])
     else:
         taps.pop()
     bottom = stack(sheet, order, instances) - 420
-    top = 0
     named = {row.name: row for row in rows}
     levels = core_levels(named, top)
-    zoned = place_drivers(sheet, pairs, zone, taps, levels, instances)
+    zoned = place_drivers(sheet, pairs, zone, taps, levels, instances, heights)
     islands = [tap for _, _, island, _ in zoned if island for tap in island]
     for row in rows:
         row.wire(sheet)
@@ -1132,22 +1135,23 @@ def sa_trunks(rows, instances, taps, top, bottom, levels, zoned, islands, core_s
 
     # Supply straps: the first stage's own at its edge, the outer ones for the tails, the drivers
     # and the ties. The first stage's tracks stop at its straps, clear of the drivers beside it.
+    # Its straps run on past the tails, where they screen the pair sources from the trim inputs.
     tails = [r for r in rows if r.startswith("tail")]
     drivers = [r for r in rows if r.startswith("drivers")]
     core = [r for r in rows if r not in tails + drivers]
     core_tracks = [track for name in core for track in rows[name].tracks] + [taps[0].track, taps[1].track]
     outer_tracks = [track for name in tails + drivers for track in rows[name].tracks]
     outer_tracks += [tap.track for tap in taps + islands]
-    straps = [(core_tracks, "vdd", core_straps[0], taps[1].y), (core_tracks, "vss", core_straps[1], taps[1].y),
-              (outer_tracks, "vdd", STRAP_VDD, bottom), (outer_tracks, "vss", STRAP_VSS, bottom)]
-    for every, net, x, low in straps:
+    straps = [(core_tracks, "vdd", core_straps[0]), (core_tracks, "vss", core_straps[1]),
+              (outer_tracks, "vdd", STRAP_VDD), (outer_tracks, "vss", STRAP_VSS)]
+    for every, net, x in straps:
         for side in (-1, 1):
             hooks = [track for track in every if any(name == net and where in (0, side) for name, where in track.points)
                      or (net in track.through and not track.points)]
             hooks = [track for track in hooks if fits_track(track, net, side * x)]
             for track in hooks:
                 track.add(net, side * x)
-            trunks.append(Trunk(net, hooks, side * x, ends=[top, low], fixed=True))
+            trunks.append(Trunk(net, hooks, side * x, ends=[top, bottom], fixed=True))
 
     # centre trunks
     trunks.append(Trunk("tl", carrying("tl", ["switch"] + [r for r in rows if r.startswith("tail")], "s"), 0, fixed=True))
