@@ -886,17 +886,14 @@ class Draft:
         return lambda *args, **kwargs: None
 
 
-def core_levels(rows, top):
-    """Heights of the first stage's Metal4: links that reach the amplifier's edge, links inside
-    it, and the landing stubs of the input trunks on Metal5."""
+def core_levels(rows):
+    """Heights of the first stage's links on Metal4."""
     y_outp = rows["control_upper"].gate_tracks[0].y
     y_sp = rows["switch"].edge - 600
     return {
         "outp": y_outp, "outn": y_outp - PITCH, "sae": rows["latch"].gate_tracks[1].y,
         "fn": rows["control_lower"].sd_tracks[0].y, "fp": rows["control_lower"].sd_tracks[1].y,
         "sp": y_sp, "sn": y_sp - PITCH,
-        "stubs": [rows["input_upper"].gate_tracks[0].y, rows["input_lower"].gate_tracks[2].y,
-                  rows["input_lower"].gate_tracks[3].y, top - 200],
     }
 
 
@@ -1067,7 +1064,7 @@ def build_sa(instances):
         taps.pop()
     bottom = stack(sheet, order, instances) - 420
     named = {row.name: row for row in rows}
-    levels = core_levels(named, top)
+    levels = core_levels(named)
     zoned = place_drivers(sheet, pairs, zone, taps, levels, instances, heights)
     islands = [tap for _, _, island, _ in zoned if island for tap in island]
     for row in rows:
