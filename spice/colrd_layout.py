@@ -38,7 +38,7 @@ OVER_TRACK       = 250      # first track over a device, from its source-drain s
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (14, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
-    "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "thickgateox": (44, 0),
+    "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
 }
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
 VIAS = ["via1", "via2", "via3", "via4"]
@@ -53,7 +53,7 @@ def fail(message):
 # ---------------------------------------------------------------------------
 # Schematic
 # ---------------------------------------------------------------------------
-PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV"}
+PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -136,8 +136,8 @@ COLUMN = read_subcircuits(HERE / "colrd.spice").get("colrd") or fail("spice/colr
 # ---------------------------------------------------------------------------
 # Mirror about the centre line
 # ---------------------------------------------------------------------------
-PAIRS = [("Xpa1", "Xpa2"), ("Xpb1", "Xpb2"), ("Xca1", "Xca2"), ("Xcb1", "Xcb2"),
-         ("Xm1", "Xm2"), ("Xsw1", "Xsw2"), ("Xr1", "Xr2"), ("Xc1", "Xc2"), ("Xhp", "Xhn"),
+PAIRS = [("Xpa1", "Xpa2"), ("Xpb1", "Xpb2"), ("Xm1", "Xm2"), ("Xneut1", "Xneut2"),
+         ("Xsw1", "Xsw2"), ("Xr1", "Xr2"), ("Xc1", "Xc2"), ("Xhp", "Xhn"),
          ("Xfix", "Xdum"), ("Xhalf", "Xhalfd"), ("Xlp1", "Xlp2"), ("Xln1", "Xln2"),
          ("Xmr1", "Xmr2"), ("Xtmbn", "Xtmdn"), ("Xtmbp", "Xtmdp"), ("Xop1n", "Xon1n"), ("Xop1p", "Xon1p"),
          ("Xop2n", "Xon2n"), ("Xop2p", "Xon2p")]
@@ -313,6 +313,7 @@ class Device:
 # Rows of devices with their tracks
 # ---------------------------------------------------------------------------
 MIN_LENGTH = 720              # a 0.2 um wire of 0.144 um2
+DRIVER_FINGER = 1200
 
 
 def lengthened(a, b):
@@ -492,6 +493,9 @@ def mirror_fingers(fingers):
 # Trunks between the rows' tracks
 # ---------------------------------------------------------------------------
 SPACE2 = 210
+SAE_TRUNK   = 2520
+FIRST_NODE  = SAE_TRUNK - 630
+SECOND_NODE = SAE_TRUNK + 630
 
 
 class Trunk:
@@ -701,10 +705,11 @@ def ratio(instances, big, small):
 class Taps:
     """A row of substrate or well ties, its Metal1 strapped by a Metal2 track."""
 
-    def __init__(self, kind, net, x1, x2):
+    def __init__(self, kind, net, x1, x2, through=True):
         self.kind, self.net, self.x1, self.x2 = kind, net, x1, x2
         self.height = 1000 if kind == "ntap1" else 780
         self.space = 420
+        self.through = through
 
     def put(self, sheet, top):
         length = self.x2 - self.x1
@@ -712,7 +717,7 @@ class Taps:
         sheet.place(cell, self.x2, top - self.height, 1)
         self.top, self.bottom = top, top - self.height
         self.y = top - self.height // 2
-        self.track = Track(self.y, self.net + "*")
+        self.track = Track(self.y, self.net + ("*" if self.through else ""))
         for x in range(self.x1 + 600, self.x2 - 400, 1000):
             sheet.via(1, x, self.y, self.net)
             self.track.add(self.net, x)
@@ -760,16 +765,20 @@ def sa_rows(instances):
     ], True, ["fn latchn latchp fp midn midp", "sae*"], ["latchp saeb latchn midn midp outn outp", "vss*"],
         space=1000))
 
-    # input pair, cross-coupled quad with dummies; the quarters' sources and drains meet their
-    # tracks between the two rows
+    # Input pair, cross-coupled quad with dummies; the quarters' sources and drains meet their
+    # tracks between the two rows. Each neutraliser has one finger in either row, beside the
+    # quarter of the pair device on its own input, so both inputs see the same pattern.
+    neutral = instances["Xneut2"].pin("d")
     rows.append(Row("input_upper", [
         (chain(instances, "fp", ["Xm2"] * pair), "Xm2", 600, False),
+        (chain(instances, neutral, ["Xneut2"]), "Xneut2", 300, False),
         ([Finger("dummy", net="vss")], "Xm2", 300, False),
-    ], True, ["vss inp inn"], ["fn fp", "sp sn", "vss"]))
+    ], True, ["vss inp inn"], ["fn fp", "sp sn", f"{neutral} vss"]))
     rows.append(Row("input_lower", [
         (chain(instances, "fn", ["Xm1"] * pair), "Xm1", 600, False),
+        (chain(instances, neutral, ["Xneut1"]), "Xneut1", 300, False),
         ([Finger("dummy", net="vss")], "Xm1", 300, False),
-    ], False, ["vss inn inp", "vss*", "inp*", "inn*", "vss*"], ["fp fn", "sn sp", "vss"], space=600))
+    ], False, ["vss inn inp", "vss*", "inp*", "inn*", "vss*"], ["fp fn", "sn sp", f"{neutral} vss"], space=600))
 
     # switches and tail
     rows.append(Row("switch", [
@@ -779,10 +788,10 @@ def sa_rows(instances):
     return rows
 
 
-def tail_rows(instances, widest=13):
+def tail_rows(instances):
     rows = []
     units = sum(1 for name in instances if re.fullmatch(r"Xn\d+_\d+", name)) + 2
-    count = math.ceil((instances["Xhn"].ng + units) / widest)
+    count = math.ceil((instances["Xhn"].ng + units) / widest_tail(instances))
     for index, fingers in enumerate(unit_rows(instances, count)):
         pairs = []
         for finger in fingers:
@@ -798,34 +807,67 @@ def tail_rows(instances, widest=13):
     return rows
 
 
-def driver_rows(instances):
-    """Trim and half-step inverters, NMOS above PMOS with one gate channel between them.
+def widest_tail(instances):
+    """Fingers on each side of a tail-half row that fit between the supply straps."""
+    half = instances["Xhn"]
+    finger = half.w // half.ng
+    width = {count: pcell("nmos", w=um(finger * count), l=um(half.l), ng=str(count)).bbox_per_layer(
+        LAYER["activ"]).width() for count in (2, 4)}
+    pitch = (width[4] - width[2]) // 2
+    ends = width[2] - 2 * pitch
+    return (2 * (STRAP_VDD - 600) - ends) // (2 * pitch)
 
-    Each inverter's two devices share their left edge, so that their gates line up."""
+
+def driver_rows(instances, zone):
+    """Trim and half-step inverters beside the first stage, in pairs of rows: PMOS above, NMOS
+    below, one gate channel between them. Each pair fills the zone between the first stage's
+    straps and the amplifier's edge."""
     right = ["Xd0", "Xd1", "Xd2", "Xd3", "Xb4", "Xtmb"]
     for name in right:
         if f"{name}n" not in instances or f"{name}p" not in instances:
             fail(f"the trim drivers of the plan ({name}n, {name}p) are not in the schematic")
-    outputs = [instances[f"{name}n"].pin("d") for name in right]
-    outputs += [instances[mirrored(f"{name}n")].pin("d") for name in right]
-    inputs = [instances[f"{name}n"].pin("g") for name in right]
-    inputs += [instances[mirrored(f"{name}n")].pin("g") for name in right]
-    crossing = [net for net in inputs if net in outputs]
-    local = [net for net in inputs if net not in outputs]
-    n_blocks, p_blocks = [], []
+    fingers = {name: math.ceil(instances[f"{name}p"].w / DRIVER_FINGER) for name in right}
+    width = {}
     for name in right:
-        fingers = math.ceil(instances[f"{name}p"].w / 2400)
-        n_blocks.append((chain(instances, "vss", [f"{name}n"] * fingers), f"{name}n", 300, False))
-        p_blocks.append((chain(instances, "vdd", [f"{name}p"] * fingers), f"{name}p", 300, False))
-    gate_specs = [" ".join(local)] + [net + "*" for net in crossing]
-    n_row = Row("drivers_n", n_blocks, False, gate_specs, [" ".join(outputs), "vss*"], space=1000)
-    p_row = Row("drivers_p", p_blocks, True, [], [" ".join(outputs), "vdd*"], shared_gate=n_row)
-    return n_row, p_row
+        sizes = []
+        for kind in "np":
+            device = instances[f"{name}{kind}"]
+            cell = pcell(device.pcell, w=um(device.w), l=um(device.l), ng=str(fingers[name]))
+            sizes.append(cell.bbox_per_layer(LAYER["activ"]).width())
+        width[name] = max(sizes) + 300
+
+    # first fit, widest first
+    room = zone[1] - zone[0] + 300
+    groups = []
+    for name in sorted(right, key=lambda name: -width[name]):
+        group = next((group for group in groups if sum(width[other] for other in group) + width[name] <= room), None)
+        if group is None:
+            if width[name] > room:
+                fail(f"{name} is wider than the zone beside the first stage")
+            group = []
+            groups.append(group)
+        group.append(name)
+
+    pairs = []
+    for index, group in enumerate(groups):
+        group = [name for name in right if name in group]
+        outputs = [instances[f"{name}n"].pin("d") for name in group]
+        outputs += [instances[mirrored(f"{name}n")].pin("d") for name in group]
+        inputs = [instances[f"{name}n"].pin("g") for name in group]
+        inputs += [instances[mirrored(f"{name}n")].pin("g") for name in group]
+        n_blocks, p_blocks = [], []
+        for name in group:
+            n_blocks.append((chain(instances, "vss", [f"{name}n"] * fingers[name]), f"{name}n", 300, False))
+            p_blocks.append((chain(instances, "vdd", [f"{name}p"] * fingers[name]), f"{name}p", 300, False))
+        p_row = Row(f"drivers_p{index}", p_blocks, False, [" ".join(inputs)], [" ".join(outputs), "vdd"])
+        n_row = Row(f"drivers_n{index}", n_blocks, True, [], [" ".join(outputs), "vss"], shared_gate=p_row)
+        pairs.append((p_row, n_row))
+    return pairs
 
 
-def align_drivers(n_row, p_row):
-    """Puts each inverter's NMOS and PMOS at one x."""
-    x = 300
+def align_drivers(n_row, p_row, start):
+    """Puts each inverter's NMOS and PMOS at one x, from the zone's inner edge outward."""
+    x = start
     n_right = [device for device in n_row.devices if device.x > 0]
     p_right = [device for device in p_row.devices if device.x > 0]
     n_left = [device for device in n_row.devices if device.x <= 0]
@@ -835,6 +877,112 @@ def align_drivers(n_row, p_row):
         n.x = p.x = x
         n_twin.x, p_twin.x = -x - n.size[0], -x - p.size[0]
         x += max(n.size[0], p.size[0]) + 300
+
+
+class Draft:
+    """A sheet that draws nothing, for trial placements."""
+
+    def __getattr__(self, name):
+        return lambda *args, **kwargs: None
+
+
+def core_levels(rows):
+    """Heights of the first stage's links on Metal4."""
+    y_outp = rows["control_upper"].gate_tracks[0].y
+    y_sp = rows["switch"].edge - 600
+    return {
+        "outp": y_outp, "outn": y_outp - PITCH, "sae": rows["latch"].gate_tracks[1].y,
+        "fn": rows["control_lower"].sd_tracks[0].y, "fp": rows["control_lower"].sd_tracks[1].y,
+        "sp": y_sp, "sn": y_sp - PITCH,
+    }
+
+
+STUB_CLEAR = 360 + WIRE // 2 + SPACE2 + 10     # a Metal4 wire's centre from a trunk's landing stub
+LATCH_UP_REACH = 19500                          # N+ active from a substrate tie (LU.b, 20 um)
+
+
+def crossings(pairs):
+    """Each pair's inputs that come from an output on the other side."""
+    nets = []
+    for p_row, _ in pairs:
+        outputs = set(p_row.sd_specs[0].split())
+        nets.append(sorted(net for net in p_row.gate_specs[0].split() if net in outputs))
+    return nets
+
+
+def crossing_heights(count, top):
+    """Heights of the crossing inputs, over the well tie at the amplifier's head and below it,
+    where they pass nothing that switches. The first clears the input trunks' landing pads."""
+    first = top - 200 - 200 - SPACE2 - WIRE // 2
+    return [first - PITCH * index for index in range(count)]
+
+
+def place_drivers(sheet, pairs, zone, taps, levels, instances, heights):
+    """Finds heights for the driver pairs beside the first stage and places them.
+
+    The first pair's PMOS joins the first stage's well, and every further pair has a well of its
+    own with a tie on each side. Every NMOS stays within the latch-up reach of the tie below the
+    first stage, and the pairs' output tracks clear the Metal4 that runs to the amplifier's edge."""
+    edge_links = [levels["outp"], levels["outn"], levels["sae"]]
+    reach = taps[1].top + LATCH_UP_REACH
+    floor = taps[1].top - 420
+    start = taps[0].bottom - 420
+    heights = list(heights)
+    placed = []
+    for index, ((p_row, n_row), crossing) in enumerate(zip(pairs, crossings(pairs))):
+        for step in range(400):
+            top = start - 70 * step
+            trial = Draft()
+            island = None
+            row_top = top
+            if index:
+                island = [Taps("ntap1", "vdd", -zone[1], -zone[0], through=False),
+                          Taps("ntap1", "vdd", zone[0], zone[1], through=False)]
+                for tap in island:
+                    tap.put(trial, top)
+                row_top = island[0].bottom - 420
+            p_row.put(trial, row_top, instances)
+            n_row.put(trial, row_top, instances)
+            if n_row.bottom < floor:
+                fail("the trim drivers do not fit beside the first stage")
+            if max(device.top for device in n_row.devices) > reach:
+                continue
+            hooks = [p_row.sd_tracks[0].y, n_row.sd_tracks[0].y]
+            if any(abs(hook - level) < STUB_CLEAR for hook in hooks for level in edge_links):
+                continue
+            break
+        else:
+            fail(f"no height beside the first stage suits the trim drivers {p_row.name}")
+
+        # the real placement
+        if island:
+            for tap in island:
+                tap.put(sheet, top)
+        p_row.put(sheet, row_top, instances)
+        n_row.put(sheet, row_top, instances)
+        start = n_row.bottom - 600
+        placed.append((p_row, n_row, island, {net: heights.pop(0) for net in crossing}))
+    return placed
+
+
+def zone_wells(sheet, placed, core_half, top):
+    """The first pair's PMOS in the first stage's well, every further pair in a well of its own,
+    and pSD over each side's PMOS alone."""
+    for index, (p_row, _, island, _) in enumerate(placed):
+        for side in (-1, 1):
+            devices = [device for device in p_row.devices if (device.x > 0) == (side > 0)]
+            left = min(device.left for device in devices)
+            right = max(device.right for device in devices)
+            low = min(device.bottom for device in devices)
+            high = max(device.top for device in devices)
+            if index == 0:
+                inner = side * (core_half + 400)
+                outer = right + 400 if side > 0 else left - 400
+                sheet.box("nwell", inner, low - 400, outer, top)
+            else:
+                tap = island[0 if side < 0 else 1]
+                sheet.box("nwell", left - 400, low - 400, right + 400, tap.top + 400)
+            sheet.box("psd", left - 180, low - 300, right + 180, high + 300)
 
 
 # ---------------------------------------------------------------------------
@@ -851,22 +999,38 @@ def stack(sheet, items, instances, top=0):
     return top
 
 
-STRAP_VDD = 8610
-STRAP_VSS = 9030
-EDGE = 9450
+# Column edge: the supply straps, then three lines on Metal3 0.43 um apart to keep their load
+# down. The upper amplifier's trim lines run on Metal5 over the outer strap and the two inner lines.
+HALF_WIDTH  = 15000
+EDGE_PITCH  = 630
+STRAP_VSS   = HALF_WIDTH - 420 - 3 * EDGE_PITCH
+STRAP_VDD   = STRAP_VSS - 420
+EDGE        = STRAP_VSS + 420
 
 
 def build_sa(instances):
     sheet = Sheet("sa")
     upper = sa_rows(instances)
     tails = tail_rows(instances)
-    n_row, p_row = driver_rows(instances)
-    rows = upper + tails + [n_row, p_row]
 
-    counts = {}
-    for row in rows:
-        for name in row.names():
-            counts[name] = counts.get(name, 0) + 1
+    def count(rows, counts):
+        for row in rows:
+            for name in row.names():
+                counts[name] = counts.get(name, 0) + 1
+        return counts
+
+    # first stage, then the drivers in the zone beside it
+    counts = count(upper + tails, {})
+    for row in upper + tails:
+        row.build(counts, instances)
+    core_half = max(device.right for row in upper for device in row.devices)
+    core_vdd = -(-(core_half + 420) // 10) * 10
+    core_vss = core_vdd + 420
+    zone = (core_vss + 630, STRAP_VDD - 600)     # clear of the first stage's tracks
+    pairs = driver_rows(instances, zone)
+    drivers = [row for pair in pairs for row in pair]
+    count(drivers, counts)
+    rows = upper + tails + drivers
     placed = {name for name in counts if not name.startswith("dummy")}
     missing = sorted(set(instances) - placed)
     unknown = sorted(placed - set(instances))
@@ -874,25 +1038,41 @@ def build_sa(instances):
         fail(f"the placement leaves out instances of spice/sa.spice: {', '.join(missing)}")
     if unknown:
         fail(f"the placement names instances that spice/sa.spice lacks: {', '.join(unknown)}")
-    for row in rows:
+    for row in drivers:
         row.build(counts, instances)
-    align_drivers(n_row, p_row)
+    for p_row, n_row in pairs:
+        align_drivers(n_row, p_row, zone[0])
 
     # rows and ties, from the input side down
     half = max(device.right for row in rows for device in row.devices)
     if half + 600 > STRAP_VDD:
         fail(f"the amplifier is {2 * half / 1000:.2f} um wide, more than its supply straps allow")
+    # The crossing inputs pass over the head tie and below it, so the first stage starts below
+    # them. The tie under the tails is left out while the tie above them reaches every tail finger.
     taps = [Taps("ntap1", "vdd", -half, half), Taps("ptap1", "vss", -half, half),
-            Taps("ptap1", "vss", -half, half), Taps("ntap1", "vdd", -half, half)]
-    order = [taps[0]] + upper + [taps[1]] + tails + [taps[2], n_row, p_row, taps[3]]
-    bottom = stack(sheet, order, instances) - 420
+            Taps("ptap1", "vss", -half, half)]
+    order = [taps[0]] + upper + [taps[1]] + tails
     top = 0
+    heights = crossing_heights(sum(len(nets) for nets in crossings(pairs)), top)
+    stack(Draft(), order, instances)
+    head = upper[0]
+    head.space = max(head.space, taps[0].bottom - min(heights) + PITCH - CAP)
+    stack(Draft(), order, instances)
+    if taps[1].bottom - min(device.bottom for row in tails for device in row.devices) > LATCH_UP_REACH:
+        order.append(taps[2])
+    else:
+        taps.pop()
+    bottom = stack(sheet, order, instances) - 420
+    named = {row.name: row for row in rows}
+    levels = core_levels(named)
+    zoned = place_drivers(sheet, pairs, zone, taps, levels, instances, heights)
+    islands = [tap for _, _, island, _ in zoned if island for tap in island]
     for row in rows:
         row.wire(sheet)
 
     # trunks
-    named = {row.name: row for row in rows}
-    trunks, groups, links = sa_trunks(named, instances, taps, top, bottom)
+    trunks, groups, links = sa_trunks(named, instances, taps, top, bottom, levels, zoned, islands,
+                                      (core_vdd, core_vss))
     assign(trunks, groups)
     draw_trunks(sheet, trunks)
     for trunk in trunks:
@@ -900,18 +1080,19 @@ def build_sa(instances):
             sheet.vwire("metal3", trunk.x, top - 345, top + CAP, trunk.net)
             sheet.stack(3, 5, trunk.x, top - 200, trunk.net)
     for index, (net, y, xs) in enumerate(links):
+        ends = [x for x in xs if isinstance(x, Trunk)]
         xs = [x.x if isinstance(x, Trunk) else x for x in xs]
         links[index] = (net, y, xs)
         link(sheet, net, y, min(xs), max(xs))
-        for x in xs:
-            if any(trunk.net == net and trunk.x == x for trunk in trunks):
-                sheet.via(3, x, y, net)
-    tracks = [track for item in order for track in item.tracks]
+        for trunk in ends:
+            sheet.via(3 if trunk.metal == 3 else 4, trunk.x, y, net)
+    tracks = [track for item in order + drivers + islands for track in item.tracks]
     draw_tracks(sheet, tracks, "amplifier")
 
     # wells and implants
-    wells(sheet, [taps[0]] + upper[:4], half)
-    wells(sheet, [p_row, taps[3]], half)
+    wells(sheet, [taps[0]] + upper[:4], core_half)
+    sheet.box("nwell", -half - 400, taps[0].bottom - 400, half + 400, taps[0].top + 400)
+    zone_wells(sheet, zoned, core_half, taps[0].top + 400)
     return sheet, order, top, bottom, trunks, links
 
 
@@ -929,7 +1110,7 @@ def wells(sheet, items, half):
             sheet.box("psd", left - 180, low - 300, right + 180, high + 300)
 
 
-def sa_trunks(rows, instances, taps, top, bottom):
+def sa_trunks(rows, instances, taps, top, bottom, levels, zoned, islands, core_straps):
     trunks, groups, links = [], [], []
 
     def g(row, index):
@@ -949,9 +1130,18 @@ def sa_trunks(rows, instances, taps, top, bottom):
         trunks.extend(group)
         groups.append(list(group))
 
-    # supply straps
-    every = [track for row in rows.values() for track in row.tracks] + [tap.track for tap in taps]
-    for net, x in (("vdd", STRAP_VDD), ("vss", STRAP_VSS)):
+    # Supply straps: the first stage's own at its edge, the outer ones for the tails, the drivers
+    # and the ties. The first stage's tracks stop at its straps, clear of the drivers beside it.
+    # Its straps run on past the tails, where they screen the pair sources from the trim inputs.
+    tails = [r for r in rows if r.startswith("tail")]
+    drivers = [r for r in rows if r.startswith("drivers")]
+    core = [r for r in rows if r not in tails + drivers]
+    core_tracks = [track for name in core for track in rows[name].tracks] + [taps[0].track, taps[1].track]
+    outer_tracks = [track for name in tails + drivers for track in rows[name].tracks]
+    outer_tracks += [tap.track for tap in taps + islands]
+    straps = [(core_tracks, "vdd", core_straps[0]), (core_tracks, "vss", core_straps[1]),
+              (outer_tracks, "vdd", STRAP_VDD), (outer_tracks, "vss", STRAP_VSS)]
+    for every, net, x in straps:
         for side in (-1, 1):
             hooks = [track for track in every if any(name == net and where in (0, side) for name, where in track.points)
                      or (net in track.through and not track.points)]
@@ -977,25 +1167,26 @@ def sa_trunks(rows, instances, taps, top, bottom):
     add(Trunk("inn", [g("input_lower", 3), g("input_lower", 0)], -840, ends=[y_cross]),
         Trunk("inp", [g("input_lower", 2), g("input_lower", 0)], 840, ends=[y_cross]))
 
-    # first-stage nodes, one trunk on each side and a link between them
-    y_fn, y_fp = s("control_lower", 0).y, s("control_lower", 1).y
-    add(Trunk("fn", [s("reset", 0), g("control_upper", 0), s("control_lower", 0), g("latch", 0), s("input_upper", 0)],
-              -2100, ends=[y_fn]),
-        Trunk("fp", [s("reset", 0), g("control_upper", 0), s("control_lower", 0), g("latch", 0), s("input_upper", 0)],
-              2100, ends=[y_fp]))
-    add(Trunk("fp", [s("control_upper", 0), g("control_lower", 0), s("input_lower", 0), g("switch", 0)], -2940,
-              ends=[y_fp]),
-        Trunk("fn", [s("control_upper", 0), g("control_lower", 0), s("input_lower", 0), g("switch", 0)], 2940,
-              ends=[y_fn]))
+    # First-stage nodes, one trunk on each side and a link between them. The trunks stand 0.63 um
+    # off the sense-enable trunk between them, which carried 14 fF from fn and fp at 0.42 um.
+    y_fn, y_fp = levels["fn"], levels["fp"]
+    upper_hooks = [s("reset", 0), g("control_upper", 0), s("control_lower", 0), g("latch", 0), s("input_upper", 0)]
+    lower_hooks = [s("control_upper", 0), g("control_lower", 0), s("input_lower", 0), g("switch", 0)]
+    first = (Trunk("fn", upper_hooks, -FIRST_NODE, ends=[y_fn]), Trunk("fp", upper_hooks, FIRST_NODE, ends=[y_fp]))
+    second = (Trunk("fp", lower_hooks, -SECOND_NODE, ends=[y_fp]), Trunk("fn", lower_hooks, SECOND_NODE, ends=[y_fn]))
+    add(*first)
+    add(*second)
 
     # latch nodes and output buffers
-    y_outp, y_outn = g("control_upper", 0).y, g("control_upper", 0).y - PITCH
-    add(Trunk("latchp", [s("reset", 0), s("latch", 0)], -840, ends=[y_outp]),
-        Trunk("latchn", [s("reset", 0), s("latch", 0)], 840, ends=[y_outn]))
-    add(Trunk("latchn", [g("reset", 0), g("latch", 0)], -420, ends=[y_outn]),
-        Trunk("latchp", [g("reset", 0), g("latch", 0)], 420, ends=[y_outp]))
-    buffer_in = (Trunk("latchn", [g("reset", 0), g("latch", 0)], 3360, ends=[y_outn]),
-                 Trunk("latchp", [g("reset", 0), g("latch", 0)], -3360, ends=[y_outp]))
+    y_outp, y_outn = levels["outp"], levels["outn"]
+    drains = (Trunk("latchp", [s("reset", 0), s("latch", 0)], -840, ends=[y_outp]),
+              Trunk("latchn", [s("reset", 0), s("latch", 0)], 840, ends=[y_outn]))
+    gates = (Trunk("latchn", [g("reset", 0), g("latch", 0)], -420, ends=[y_outn]),
+             Trunk("latchp", [g("reset", 0), g("latch", 0)], 420, ends=[y_outp]))
+    add(*drains)
+    add(*gates)
+    buffer_in = (Trunk("latchn", [g("reset", 0), g("latch", 0)], SECOND_NODE + 630, ends=[y_outn]),
+                 Trunk("latchp", [g("reset", 0), g("latch", 0)], -SECOND_NODE - 630, ends=[y_outp]))
     middle = (Trunk("midn", [s("reset", 0), g("reset", 0), s("latch", 0), g("latch", 0)], 4200),
               Trunk("midp", [s("reset", 0), g("reset", 0), s("latch", 0), g("latch", 0)], -4200))
     buffer_out = (Trunk("outn", [s("reset", 0), s("latch", 0)], 5040, ends=[y_outn]),
@@ -1004,46 +1195,62 @@ def sa_trunks(rows, instances, taps, top, bottom):
         add(*group)
 
     # sense enable and its bus
-    y_sae = g("latch", 1).y
+    y_sae = levels["sae"]
     sae_tracks = [g("equalizer", 0), g("reset", 0)] + carrying("sae", ["latch", "switch"])
-    add(Trunk("sae", sae_tracks, -2520, ends=[y_sae]), Trunk("sae", sae_tracks, 2520, ends=[y_sae]))
-    add(Trunk("saeb", [s("reset", 0), g("reset", 1)], -2940), Trunk("saeb", [s("reset", 0), g("reset", 1)], 2940))
+    sae_tracks += carrying("sae", ["input_upper", "input_lower"], "s")
+    enable = (Trunk("sae", sae_tracks, -SAE_TRUNK, ends=[y_sae]), Trunk("sae", sae_tracks, SAE_TRUNK, ends=[y_sae]))
+    add(*enable)
+    add(Trunk("saeb", [s("reset", 0), g("reset", 1)], -SECOND_NODE),
+        Trunk("saeb", [s("reset", 0), g("reset", 1)], SECOND_NODE))
 
     # pair sources, with the far quarter's source linked across below the switches' gates, where
     # both links lie as far from the input tracks
-    y_sp = rows["switch"].edge - 600
-    y_sn = y_sp - PITCH
+    y_sp, y_sn = levels["sp"], levels["sn"]
     sources = [s("equalizer", 0), s("input_upper", 1), s("switch", 0)]
-    sources += carrying("sp", [r for r in rows if r.startswith("tail")], "s")
-    add(Trunk("sp", sources, -6720, ends=[y_sp]), Trunk("sn", sources, 6720, ends=[y_sn]))
-    add(Trunk("sn", [s("input_lower", 1)], -2100, ends=[y_sn]), Trunk("sp", [s("input_lower", 1)], 2100, ends=[y_sp]))
+    sources += carrying("sp", tails, "s")
+    outer = (Trunk("sp", sources, -(core_straps[0] - 630), ends=[y_sp]),
+             Trunk("sn", sources, core_straps[0] - 630, ends=[y_sn]))
+    inner = (Trunk("sn", [s("input_lower", 1)], -2100, ends=[y_sn]),
+             Trunk("sp", [s("input_lower", 1)], 2100, ends=[y_sp]))
+    add(*outer)
+    add(*inner)
     add(Trunk("vss", [s("switch", 0), taps[1].track], -840), Trunk("vss", [s("switch", 0), taps[1].track], 840))
 
     # Trim units and their drivers. The unit gates' trunks run on Metal5, out of reach of the
     # switching Metal3 trunks beside them: on Metal3, sp beside b0 and b1 and sae beside b1 made
-    # the two small bits 14 % weak, and every fourth step 3.3 mV at tt (extracted trimdac).
-    tail_names = [r for r in rows if r.startswith("tail")]
-    for name in ("Xd0", "Xd1", "Xd2", "Xd3", "Xb4", "Xtmb"):
-        pair = []
-        for device_name in (mirrored(f"{name}n"), f"{name}n"):
-            net = instances[device_name].pin("d")
-            hooks = carrying(net, tail_names) + [s("drivers_n", 0), s("drivers_p", 0)]
-            hooks += [track for track in rows["drivers_n"].gate_tracks if net in track.through]
-            strip = next(x for device in rows["drivers_n"].devices for x, _, _, strip_net in device.strips
-                         if strip_net == net)
-            pair.append(Trunk(net, hooks, round(strip / PITCH) * PITCH, metal=5))
-        add(*pair)
-    for track in rows["drivers_n"].gate_tracks[:1]:
-        for (net, side), xs in sorted(track.points.items()):
-            if any(trunk.net == net for trunk in trunks):
-                continue
-            add(Trunk(net, [track], round(min(xs) / PITCH) * PITCH, ends=[bottom]))
+    # the two small bits 14 % weak, and every fourth step 3.3 mV at tt (extracted trimdac). Each
+    # inverter's input comes on Metal3, from the amplifier's foot or across the first stage on
+    # Metal4 from the output of its partner on the other side.
+    outputs, inputs, heights = {}, {}, {}
+    for p_row, n_row, _, crossing in zoned:
+        heights.update(crossing)
+        names = [finger.name[:-1] for device in n_row.devices for finger in device.fingers if device.x > 0]
+        for name in dict.fromkeys(names):
+            pair_out, pair_in = [], []
+            for device_name in (mirrored(f"{name}n"), f"{name}n"):
+                device = instances[device_name]
+                net, gate = device.pin("d"), device.pin("g")
+                strip = next(x for row_device in n_row.devices for x, _, _, strip_net in row_device.strips
+                             if strip_net == net)
+                centre = next((left + right) // 2 for row_device in n_row.devices
+                              for left, right, gate_net in row_device.gates if gate_net == gate)
+                hooks = carrying(net, tails) + [n_row.sd_tracks[0], p_row.sd_tracks[0]]
+                outputs[net] = Trunk(net, hooks, round(strip / PITCH) * PITCH,
+                                     ends=[crossing[net]] if net in crossing else [], metal=5)
+                inputs[gate] = Trunk(gate, [p_row.gate_tracks[0]], round(centre / PITCH) * PITCH,
+                                     ends=[crossing[gate]] if gate in crossing else [bottom])
+                pair_out.append(outputs[net])
+                pair_in.append(inputs[gate])
+            add(*pair_out)
+            add(*pair_in)
 
-    links += [("fn", y_fn, [-2100, 2940]), ("fp", y_fp, [-2940, 2100]),
-              ("latchp", y_outp, [buffer_in[1], -840, 420]), ("latchn", y_outn, [-420, 840, buffer_in[0]]),
+    links += [("fn", y_fn, [first[0], second[1]]), ("fp", y_fp, [second[0], first[1]]),
+              ("latchp", y_outp, [buffer_in[1], drains[0], gates[1]]),
+              ("latchn", y_outn, [gates[0], drains[1], buffer_in[0]]),
               ("outp", y_outp, [-EDGE, buffer_out[1]]), ("outn", y_outn, [buffer_out[0], EDGE]),
-              ("sae", y_sae, [-EDGE, -2520, 2520, EDGE]),
-              ("sp", y_sp, [-6720, 2100]), ("sn", y_sn, [-2100, 6720])]
+              ("sae", y_sae, [-EDGE, enable[0], enable[1], EDGE]),
+              ("sp", y_sp, [outer[0], inner[1]]), ("sn", y_sn, [inner[0], outer[1]])]
+    links += [(net, y, [outputs[net], inputs[net]]) for net, y in heights.items()]
     return trunks, groups, links
 
 
@@ -1052,11 +1259,11 @@ def sa_trunks(rows, instances, taps, top, bottom):
 # ---------------------------------------------------------------------------
 ENTRY = ["bla", "blba", "vddarray", "blb", "blbb"]   # the array's track order, 1 um apart
 BITLINE_PITCH = 1000
-EDGE_PITCH = 630             # the column's edge lines, 0.43 um apart to keep their load down
-OUTPUT_LINES = (STRAP_VSS + EDGE_PITCH, STRAP_VSS + 3 * EDGE_PITCH)     # upper and lower amplifier
-STATIC_LINES = (STRAP_VSS + 2 * EDGE_PITCH, STRAP_VSS + 4 * EDGE_PITCH, STRAP_VSS + 5 * EDGE_PITCH)
-INPUT_LINE = STRAP_VSS + 6 * EDGE_PITCH                                  # the lower amplifier's inputs
-HALF_WIDTH = INPUT_LINE + 420
+INPUT_LINE   = STRAP_VSS + 3 * EDGE_PITCH           # lower amplifier's inputs on Metal5, then its outputs
+SCREEN_LINE  = STRAP_VSS + 2 * EDGE_PITCH
+OUTPUT_LINES = (STRAP_VSS + EDGE_PITCH, INPUT_LINE)  # upper and lower amplifier
+STATIC_LINES = (STRAP_VSS, STRAP_VSS + EDGE_PITCH, SCREEN_LINE)
+WELL_SPACE = 2450             # precharge PMOS to the amplifier's tie, the wells 2.2 um off its nBuLay (NBL.d)
 INPUT_TRUNK = 1260            # the amplifier's input trunks
 
 
@@ -1064,8 +1271,7 @@ def column_instances():
     instances = COLUMN["instances"]
     amplifiers = sorted(name for name, instance in instances.items() if instance.model == "sa")
     precharge = ["Xpa1", "Xpa2", "Xpa3", "Xpb1", "Xpb2", "Xpb3"]
-    loads = ["Xca1", "Xca2", "Xcb1", "Xcb2"]
-    placed = set(amplifiers) | set(precharge) | set(loads)
+    placed = set(amplifiers) | set(precharge)
     if amplifiers != ["Xsaa", "Xsab"]:
         fail(f"spice/colrd.spice must hold the amplifiers Xsaa and Xsab, not {amplifiers}")
     if set(instances) - placed:
@@ -1094,17 +1300,6 @@ def precharge_rows(instances, bla, blb, blbb, supply):
     return port_a, port_b
 
 
-def load_row(instances, ground, bitlines):
-    """The bitline capacitors, port A's pair in the middle and port B's narrower two outside."""
-    counts = {name: 1 for name in instances}
-    row = Row("bitline_load", [
-        (chain(instances, ground, ["Xca2"]), "Xca2", 0, True),
-        (chain(instances, ground, ["Xcb2"]), "Xcb2", 600, False),
-    ], True, [" ".join(bitlines)], [ground + "*"])
-    row.build(counts, instances)
-    return row
-
-
 def build_column():
     instances, ports = column_instances()
     sheet = Sheet("colrd")
@@ -1125,11 +1320,13 @@ def build_column():
     y_pre_b = -1300
     port_b.put(sheet, y_pre_b - 400, instances)
     port_b.wire(sheet)
+    well_tie = Taps("ntap1", supply, -3000, 3000)
+    well_tie.put(sheet, port_b.bottom - 420)
 
     # swizzle: port B out to the column edges, port A about the centre line. A supply wire screens
     # port A's turns from port B's, and dummies give each outer bitline the supply neighbour that the
     # inner one has on its way in.
-    y_out = port_b.bottom - 700
+    y_out = well_tie.bottom - 700
     y_screen = y_out - 840
     y_blba = y_screen - 840
     y_bla = y_blba - 840
@@ -1143,27 +1340,14 @@ def build_column():
     for net in (bla, blba, blb, blbb):
         link(sheet, net, turn[net], entry[net], target[net])
         sheet.via(3, entry[net], turn[net], net)
-        sheet.via(3, target[net], turn[net], net)
+        sheet.via(3 if net in (bla, blba) else 4, target[net], turn[net], net)
 
     # port A's precharge, mirror-symmetric like the amplifier below it
     y_pre_a = y_bla - 700
     port_a.put(sheet, y_pre_a - 400, instances)
     port_a.wire(sheet)
-    well_tie = Taps("ntap1", supply, -3000, 3000)
-    well_tie.put(sheet, port_a.bottom - 420)
-
-    # bitline capacitors with their substrate ties, clear of both wells' buried layers
-    ground = instances["Xca1"].pin("s")
-    loads = load_row(instances, ground, [bla, blba, blb, blbb])
-    load_tie = Taps("ptap1", ground, -STRAP_VSS + 600, STRAP_VSS - 600)
-    load_tie.space = 1200
-    stack(sheet, [load_tie, loads], instances, well_tie.bottom)
-    loads.wire(sheet)
-    oxide = [device.cell.bbox_per_layer(LAYER["thickgateox"]).moved(device.x, device.y) for device in loads.devices]
-    sheet.box("thickgateox", min(box.left for box in oxide), min(box.bottom for box in oxide),
-              max(box.right for box in oxide), max(box.top for box in oxide))   # one oxide region (TGO.e)
     devices = port_a.devices + port_b.devices
-    sheet.box("nwell", -3400, well_tie.bottom - 400, 3400, max(d.top for d in devices) + 400)
+    sheet.box("nwell", -3400, min(d.bottom for d in devices) - 400, 3400, max(d.top for d in devices) + 400)
     for row in (port_a, port_b):
         sheet.box("psd", min(d.left for d in row.devices) - 180, min(d.bottom for d in row.devices) - 300,
                   max(d.right for d in row.devices) + 180, max(d.top for d in row.devices) + 300)
@@ -1173,14 +1357,9 @@ def build_column():
         trunks.append(Trunk(net, [port_b.sd_tracks[0]], entry[net], ends=[-650, turn[net]], fixed=True))
     trunks.append(Trunk(bla, [], entry[bla], ends=[-650, turn[bla]], fixed=True))
     trunks.append(Trunk(blba, [], entry[blba], ends=[-650, turn[blba]], fixed=True))
-    y_amplifier = loads.bottom - 2000
+    y_amplifier = min(d.bottom for d in port_a.devices) - WELL_SPACE
     for net in (bla, blba):
-        trunks.append(Trunk(net, [port_a.sd_tracks[0], loads.gate_tracks[0]], target[net], ends=[turn[net], y_amplifier],
-                            fixed=True))
-    for net in (blb, blbb):
-        trunks.append(Trunk(net, [loads.gate_tracks[0]], target[net], ends=[y_out, y_amplifier], fixed=True))
-    for side in (-1, 1):
-        trunks.append(Trunk(ground, [load_tie.track, loads.sd_tracks[0]], side * STRAP_VSS, fixed=True))
+        trunks.append(Trunk(net, [port_a.sd_tracks[0]], target[net], ends=[turn[net], y_amplifier], fixed=True))
     trunks.append(Trunk(supply, [port_b.sd_tracks[1], port_a.sd_tracks[1], well_tie.track], 0, ends=[-650],
                         fixed=True))
     trunks.append(Trunk(pre_b, [port_b.gate_tracks[0]], entry[blb] + BITLINE_PITCH // 2, ends=[y_pre_b], fixed=True))
@@ -1190,7 +1369,7 @@ def build_column():
         for track in trunk.hooks:
             track.add(trunk.net, trunk.x)
     draw_trunks(sheet, trunks)
-    draw_tracks(sheet, port_a.tracks + port_b.tracks + [well_tie.track, load_tie.track] + loads.tracks, "precharge")
+    draw_tracks(sheet, port_a.tracks + port_b.tracks + [well_tie.track], "precharge")
     for net, y, xs in ((pre_b, y_pre_b, [entry[blb] + BITLINE_PITCH // 2]), (pre_a, y_pre_a, [-630, 630])):
         sheet.hwire("metal4", y, -HALF_WIDTH, HALF_WIDTH, net)
         for x in xs:
@@ -1206,48 +1385,57 @@ def build_column():
     trims.sort(key=lambda trunk: trunk.x)
     left_static = [trunk for trunk in trims if trunk.x < 0][:3]
     right_static = [trunk for trunk in trims if trunk not in left_static]
-    pairs = zip(sorted(left_static, key=lambda t: abs(t.x)), sorted(right_static, key=lambda t: abs(t.x)))
-    turns = [trunk for pair in pairs for trunk in pair]
-    jogs = {trunk.net: channel - PITCH * index for index, trunk in enumerate(turns)}
-    y_inputs = channel - PITCH * len(trims) - 600
+    line_of = {}
+    for side, group in ((-1, left_static), (1, right_static)):
+        for trunk, x in zip(sorted(group, key=lambda t: abs(t.x)), STATIC_LINES):
+            line_of[trunk.net] = side * x
+
+    # jogs that do not overlap share a height
+    levels, jogs = [], {}
+    for trunk in sorted(trims, key=lambda t: -abs(line_of[t.net] - t.x)):
+        span = (min(trunk.x, line_of[trunk.net]) - CAP - SPACE2, max(trunk.x, line_of[trunk.net]) + CAP + SPACE2)
+        index = next((index for index, level in enumerate(levels)
+                      if all(span[1] < low or span[0] > high for low, high in level)), len(levels))
+        if index == len(levels):
+            levels.append([])
+        levels[index].append(span)
+        jogs[trunk.net] = channel - PITCH * index
+    y_inputs = channel - PITCH * len(levels) - 600
     y_lower = y_inputs - 900
     sheet.place(amplifier.cell, 0, y_lower)
     bottom = y_lower + sa_bottom - 1700
 
-    # the lower amplifier's inputs: past the upper one at the edges, in under the outputs on Metal1
+    # The lower amplifier's inputs pass the upper one on Metal5 at the edges, which took 4.4 fF
+    # off each against Metal3 beside the screen, and come in under the outputs on Metal1.
     for net, x in ((blb, -INPUT_TRUNK), (blbb, INPUT_TRUNK)):
         side = 1 if x > 0 else -1
         sheet.box("metal2", side * (STRAP_VSS - 150), y_inputs - 350, side * (OUTPUT_LINES[0] + 250), y_inputs + 350, "vss")
         sheet.via(2, side * STRAP_VSS, y_inputs, "vss")
-        sheet.vwire("metal3", target[net], turn[net] + CAP, y_inputs, net)
-        sheet.stack(1, 3, target[net], y_inputs, net)
+        sheet.vwire("metal5", target[net], turn[net] + CAP, y_inputs - CAP, net)
+        sheet.stack(1, 5, target[net], y_inputs, net)
         sheet.hwire("metal1", y_inputs, min(target[net], x) - CAP, max(target[net], x) + CAP, net, width=WIRE)
         sheet.stack(1, 3, x, y_inputs, net)
         sheet.vwire("metal3", x, y_inputs - CAP, y_lower, net)
 
-    # the upper amplifier's trim inputs past the lower one, between the outputs, which they screen
-    line_of = {}
-    for side, group in ((-1, left_static), (1, right_static)):
-        for trunk, x in zip(sorted(group, key=lambda t: abs(t.x)), STATIC_LINES):
-            net = upper[trunk.net]
-            y = jogs[trunk.net]
-            line_of[trunk.net] = side * x
-            sheet.vwire("metal3", trunk.x, y_upper + sa_bottom, y - CAP, net)
-            link(sheet, net, y, trunk.x, side * x)
-            for where in (trunk.x, side * x):
-                sheet.via(3, where, y, net)
-            sheet.vwire("metal3", side * x, bottom, y + CAP, net)
-            if trunk.net != "tm":
-                sheet.label("metal3", side * x, bottom + 200, net)
+    # the upper amplifier's trim inputs past the lower one on Metal5, over the edge lines
+    for trunk in trims:
+        net, y, x = upper[trunk.net], jogs[trunk.net], line_of[trunk.net]
+        sheet.vwire("metal3", trunk.x, y_upper + sa_bottom, y - CAP, net)
+        link(sheet, net, y, trunk.x, x)
+        sheet.via(3, trunk.x, y, net)
+        sheet.via(4, x, y, net)
+        sheet.vwire("metal5", x, bottom, y + CAP, net)
+        if trunk.net != "tm":
+            sheet.label("metal5", x, bottom + 200, net)
     for trunk in trims:
         net = lower[trunk.net]
         if trunk.net == "tm":
             y = bottom + 600
             sheet.vwire("metal3", trunk.x, y_lower + sa_bottom, y - CAP, net)
             link(sheet, net, y, trunk.x, line_of["tm"])
-            for where in (trunk.x, line_of["tm"]):
-                sheet.via(3, where, y, net)
-            sheet.label("metal3", line_of["tm"], bottom + 200, net)
+            sheet.via(3, trunk.x, y, net)
+            sheet.via(4, line_of["tm"], y, net)
+            sheet.label("metal5", line_of["tm"], bottom + 200, net)
         else:
             sheet.vwire("metal3", trunk.x, y_lower + sa_bottom, bottom, net)
             sheet.label("metal3", trunk.x, bottom + 200, net)
@@ -1272,13 +1460,12 @@ def build_column():
             sheet.vwire("metal3", side * x, y_lower + sa_bottom, bottom, net)
         sheet.label("metal3", -x, bottom + 200, net)
 
-    # Past the upper amplifier, a grounded line screens port B's inputs from its outputs, which
-    # otherwise put 0.75 fF on each input across 3 um (extracted).
+    # A grounded line screens port B's inputs from the upper amplifier's outputs, which otherwise
+    # put 0.75 fF on each input across 3 um (extracted), and the two ports' outputs from each other.
     y_tie = y_out - 1400
     for side in (-1, 1):
-        x = side * STATIC_LINES[1]
-        below = next(jogs[trunk.net] for trunk in trims if line_of.get(trunk.net) == x)
-        sheet.vwire("metal3", x, below + CAP + 2 * SPACE2, y_tie + CAP, "vss")
+        x = side * SCREEN_LINE
+        sheet.vwire("metal3", x, bottom, y_tie + CAP, "vss")
         sheet.vwire("metal3", side * STRAP_VSS, y_tie - CAP, y_upper, "vss")
         link(sheet, "vss", y_tie, side * STRAP_VSS, x)
         sheet.via(3, x, y_tie, "vss")
