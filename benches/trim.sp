@@ -36,8 +36,19 @@ Vsaea    saea_in  0 pwl(0 0 0.75n 0 0.85n {vdd} 1.95n {vdd} 2.05n 0)
 Vsaeb    saeb_in  0 pwl(0 0 0.75n 0 0.85n {vdd} 1.95n {vdd} 2.05n 0)
 Xbpa     prea_n   pre_in  vdd 0 sg13g2_buf_4
 Xbpb     preb_n   pre_in  vdd 0 sg13g2_buf_4
-Xbsa     saea     saea_in vdd 0 sg13g2_buf_4
-Xbsb     saeb     saeb_in vdd 0 sg13g2_buf_4
+* Each sense enable comes through one sixteenth of ctrl's last two
+* sense-enable stages, the share of one column, because the neutralisers'
+* kick follows the edge that the amplifier sees in the macro.
+Xbsa     sae_ia   saea_in vdd 0 sg13g2_buf_1
+Xsa1n    sae_ma   sae_ia   0   0   sg13_lv_nmos w=0.6u l=0.13u ng=1
+Xsa1p    sae_ma   sae_ia   vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1
+Xsa2n    saea     sae_ma   0   0   sg13_lv_nmos w=1.5u l=0.13u ng=1
+Xsa2p    saea     sae_ma   vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=2
+Xbsb     sae_ib   saeb_in vdd 0 sg13g2_buf_1
+Xsb1n    sae_mb   sae_ib   0   0   sg13_lv_nmos w=0.6u l=0.13u ng=1
+Xsb1p    sae_mb   sae_ib   vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1
+Xsb2n    saeb     sae_mb   0   0   sg13_lv_nmos w=1.5u l=0.13u ng=1
+Xsb2p    saeb     sae_mb   vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=2
 Vtm      tm_in    0 0
 Xbtm     tm       tm_in   vdd 0 sg13g2_buf_1
 

@@ -29,13 +29,24 @@ Xrbb     drvbb    platebb 0 rppd w=0.5u l=1u
 * ---------------------------------------------------------------------------
 * Precharge, sense enables, TM and trim code through kit buffers
 * ---------------------------------------------------------------------------
-* precharge released at 0.3 ns, sae from 0.8 ns to 2.0 ns
+* precharge released at 0.3 ns, sae from 0.8 ns to 2.5 ns
 Vpre     pre_in   0 pwl(0 0 0.25n 0 0.35n {vdd})
-Vsae     sae_in   0 pwl(0 0 0.75n 0 0.85n {vdd} 1.95n {vdd} 2.05n 0)
+Vsae     sae_in   0 pwl(0 0 0.75n 0 0.85n {vdd} 2.45n {vdd} 2.55n 0)
 Xbpa     prea_n   pre_in vdd 0 sg13g2_buf_4
 Xbpb     preb_n   pre_in vdd 0 sg13g2_buf_4
-Xbsa     saea     sae_in vdd 0 sg13g2_buf_4
-Xbsb     saeb     sae_in vdd 0 sg13g2_buf_4
+* Each sense enable comes through one sixteenth of ctrl's last two
+* sense-enable stages, the share of one column, because the neutralisers'
+* kick follows the edge that the amplifier sees in the macro.
+Xbsa     sae_ia   sae_in vdd 0 sg13g2_buf_1
+Xsa1n    sae_ma   sae_ia   0   0   sg13_lv_nmos w=0.6u l=0.13u ng=1
+Xsa1p    sae_ma   sae_ia   vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1
+Xsa2n    saea     sae_ma   0   0   sg13_lv_nmos w=1.5u l=0.13u ng=1
+Xsa2p    saea     sae_ma   vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=2
+Xbsb     sae_ib   sae_in vdd 0 sg13g2_buf_1
+Xsb1n    sae_mb   sae_ib   0   0   sg13_lv_nmos w=0.6u l=0.13u ng=1
+Xsb1p    sae_mb   sae_ib   vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1
+Xsb2n    saeb     sae_mb   0   0   sg13_lv_nmos w=1.5u l=0.13u ng=1
+Xsb2p    saeb     sae_mb   vdd vdd sg13_lv_pmos w=3u   l=0.13u ng=2
 Vtm      tm_in    0 0
 Xbtm     tm       tm_in  vdd 0 sg13g2_buf_1
 
@@ -174,11 +185,11 @@ while u < 32
     let level = base - midb/2
     alter @vsbb[pwl] = [ 0 $&base 0.45e-9 $&base 0.55e-9 $&level ]
 
-    * The decision is read 1.1 ns after sense enable rises. A threshold trial
-    * leaves the amplifier a tiny input, and read at 1.6 ns the drawn column's
-    * outputs were still undecided at ss, tt and fs, so trimdac printed false
-    * thresholds there.
-    tran 20p 1.9n
+    * The decision is read 1.5 ns after sense enable rises. A threshold trial
+    * leaves the amplifier a tiny input, and read 1.0 ns after sense enable
+    * the neutralised amplifier at fs was still undecided near code 0, where it
+    * printed steps of 3.3 to 3.6 mV that a later read put at 2.2 mV.
+    tran 20p 2.4n
 
     let last = length(time) - 1
     let decisiona = v(outpa)[last] - v(outna)[last]

@@ -61,8 +61,8 @@ Xm2     fp   inn   sn   vss sg13_lv_nmos w=8u    l=0.3u  ng=8
 * input while sae is low and empties into sae as it rises, so it returns
 * charge of the same physics to the bitline. At 3/0.3 um the kick overran the
 * drag and the steps lost their order.
-Xneut1  sae  inp   sae  vss sg13_lv_nmos w=2u    l=0.3u  ng=2
-Xneut2  sae  inn   sae  vss sg13_lv_nmos w=2u    l=0.3u  ng=2
+Xneut1  sae  inp   sae  vss sg13_lv_nmos w=1u    l=0.3u  ng=1
+Xneut2  sae  inn   sae  vss sg13_lv_nmos w=1u    l=0.3u  ng=1
 
 * switches that open the losing side after the decision
 Xsw1    sp   fp    tl   vss sg13_lv_nmos w=4u    l=0.13u ng=4
@@ -101,8 +101,8 @@ Xeq     sp   sae   sn   vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
 * Fewer fingers give a larger step and bend the ends of the range up. On
 * 40 fF bitline capacitors, 59 fingers balance the smallest range (sf) against
 * the largest step (ff), and 61 left sf at +31.3 mV.
-Xhp     sp   vdd   tl   vss sg13_lv_nmos w=8.85u l=0.13u ng=59
-Xhn     sn   vdd   tl   vss sg13_lv_nmos w=8.85u l=0.13u ng=59
+Xhp     sp   vdd   tl   vss sg13_lv_nmos w=6u    l=0.13u ng=40
+Xhn     sn   vdd   tl   vss sg13_lv_nmos w=6u    l=0.13u ng=40
 
 * Side p carries 32 - u units and side n carries u, where u = code + 16,
 * so each code step moves two units. The fixed unit on side p and the dummy
