@@ -101,8 +101,8 @@ Xeq     sp   sae   sn   vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
 * Fewer fingers give a larger step and bend the ends of the range up. On
 * 40 fF bitline capacitors, 59 fingers balance the smallest range (sf) against
 * the largest step (ff), and 61 left sf at +31.3 mV.
-Xhp     sp   vdd   tl   vss sg13_lv_nmos w=6u    l=0.13u ng=40
-Xhn     sn   vdd   tl   vss sg13_lv_nmos w=6u    l=0.13u ng=40
+Xhp     sp   vdd   tl   vss sg13_lv_nmos w=9.3u  l=0.13u ng=62
+Xhn     sn   vdd   tl   vss sg13_lv_nmos w=9.3u  l=0.13u ng=62
 
 * Side p carries 32 - u units and side n carries u, where u = code + 16,
 * so each code step moves two units. The fixed unit on side p and the dummy
