@@ -1266,6 +1266,18 @@ STATIC_LINES = (STRAP_VSS, STRAP_VSS + EDGE_PITCH, SCREEN_LINE)
 WELL_SPACE = 2450             # precharge PMOS to the amplifier's tie, the wells 2.2 um off its nBuLay (NBL.d)
 INPUT_TRUNK = 1260            # the amplifier's input trunks
 
+# Port B's bitlines pass the upper amplifier on Metal5 at the column edges and carry about 5.5 fF
+# more wire than port A's. Port A's bitlines make up the difference in open stubs on Metal5 beside
+# the head of the upper amplifier, each between two grounded lines. Unscreened, the stubs took
+# 1.3 fF from port B's edge lines, and the drivers' trunks beside them differ from side to side.
+# Stubs down past the lower amplifier would add about 20 fF, because they first pass the upper
+# one. The length sets the balance (extracted).
+STUB_LINE    = STRAP_VDD
+STUB_SCREENS = (STRAP_VDD - PITCH, STRAP_VSS)
+STUB_LENGTH  = 10700
+STUB_HOOK    = 1000           # link to the bitline trunk, above the amplifier
+STUB_RISE    = 2500           # stub above its link
+
 
 def column_instances():
     instances = COLUMN["instances"]
@@ -1380,6 +1392,28 @@ def build_column():
     amplifier, order, sa_top, sa_bottom, sa_trunks_, sa_links = build_sa(SA["instances"])
     y_upper = y_amplifier
     sheet.place(amplifier.cell, 0, y_upper)
+
+    # open stubs on port A's bitlines
+    y_hook = y_amplifier + STUB_HOOK
+    y_stub = (y_hook + STUB_RISE, y_hook + STUB_RISE - STUB_LENGTH)
+    y_jumper = y_stub[1] - 600
+    for net, y, xs in sa_links:
+        reach = max(abs(x) for x in xs) + CAP + SPACE2
+        if reach > STUB_SCREENS[0] - CAP and abs(y_upper + y - y_jumper) < WIRE + SPACE2:
+            fail(f"the stubs' ground jumper meets the upper amplifier's {net} link "
+                 f"at y = {(y_upper + y) / 1000:.2f} um")
+    for net in (bla, blba):
+        side = 1 if target[net] > 0 else -1
+        link(sheet, net, y_hook, target[net], side * STUB_LINE)
+        sheet.via(3, target[net], y_hook, net)
+        sheet.via(4, side * STUB_LINE, y_hook, net)
+        sheet.vwire("metal5", side * STUB_LINE, y_stub[0], y_stub[1], net)
+        for x in STUB_SCREENS:
+            sheet.vwire("metal5", side * x, y_stub[0] + PITCH, y_jumper - CAP, "vss")
+            sheet.via(4, side * x, y_jumper, "vss")
+        link(sheet, "vss", y_jumper, side * STUB_SCREENS[0], side * STUB_SCREENS[1])
+        sheet.via(3, side * STRAP_VSS, y_jumper, "vss")
+
     channel = y_upper + sa_bottom - 600
     trims = [trunk for trunk in sa_trunks_ if trunk.net.startswith("trim") or trunk.net == "tm"]
     trims.sort(key=lambda trunk: trunk.x)
