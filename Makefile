@@ -6,7 +6,7 @@ CONFIGS := signoff/fiedux.toml signoff/colrd.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all netlists sim bench test pytest signoff corners clean model tm-search plots
+.PHONY: all netlists sim bench test pytest signoff corners clean model tm-search plots carry
 
 all: netlists
 
@@ -75,6 +75,14 @@ crossings: extracted
 	mkdir -p build/crossings-inputs
 	sha256sum benches/snm.sp benches/access.sp benches/trimdac.sp spice/*.spice > build/crossings-inputs/sha256
 	signoff run crossings/crossings.toml --release -j 2 --out build/crossings
+
+# ---------------------------------------------------------------------------
+# Trim step at the major carry over mismatch, outside CI
+# ---------------------------------------------------------------------------
+# The step from code 0 to -1 on both ports over 30 mismatch samples at tt, ss and ff. --release
+# fails the target on any sample over 3.0 mV, and the README records the result.
+carry: extracted
+	signoff run carry/carry.toml --release -j 4 --out build/carry
 
 # ---------------------------------------------------------------------------
 # Benches too long for CI
