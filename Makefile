@@ -5,6 +5,7 @@ CONFIG  := signoff/fiedux.toml
 CONFIGS := signoff/fiedux.toml signoff/colrd.toml
 PYTHON  ?= python3
 CORNER  ?= tt
+JOBS    ?= 2
 
 .PHONY: all netlists sim bench test pytest signoff corners clean model tm-search plots carry
 
@@ -74,7 +75,7 @@ clean:
 crossings: extracted
 	mkdir -p build/crossings-inputs
 	sha256sum benches/snm.sp benches/access.sp benches/trimdac.sp spice/*.spice > build/crossings-inputs/sha256
-	signoff run crossings/crossings.toml --release -j 2 --out build/crossings
+	signoff run crossings/crossings.toml --release -j $(JOBS) --out build/crossings
 
 # ---------------------------------------------------------------------------
 # Trim step at the major carry over mismatch, outside CI
@@ -82,7 +83,7 @@ crossings: extracted
 # The step from code 0 to -1 on both ports over 30 mismatch samples at tt, ss and ff. --release
 # fails the target on any sample over 3.0 mV, and the README records the result.
 carry: extracted
-	signoff run carry/carry.toml --release -j 4 --out build/carry
+	signoff run carry/carry.toml --release -j $(JOBS) --out build/carry
 
 # ---------------------------------------------------------------------------
 # Benches too long for CI

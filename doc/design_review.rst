@@ -476,3 +476,155 @@ showed, with the fix or the reason for none.
      - Low
      - The datasheet states that TM changes only while CLKB is low.
      - Datasheet, section 4.1.
+
+8. Plan Review on the Drawn Column
+==================================
+
+The Fiedux Plan Design Review (section 5) reported thirteen more cases from runs of the landed
+design at commit 41fbc16, from a review of the changed plan and from a held-out mismatch draw. They
+are listed here under that review's numbers, 18 to 30. Findings 21 to 23 and 27 to 29 concern the
+model bench, the co-simulated search and CI's time, and are covered by the next step's work on
+running every configuration in CI; the table says so in each of those rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 18
+     - The power bench printed 3.60 mW at tt on the drawn column against 2.5 mW, where the first
+       cut's schematic met 1.91 mW.
+     - High
+     - The power bench prints each block group's share from supplies split in its own copy of
+       the top level. The bitline capacitors are gone, the drag is returned by neutralisers on
+       sense enable, and the column is compacted (Fiedux Design Failures, sections 29 to 33).
+       Not met: the row stands at the figure of the README, with four attempts recorded.
+     - power at tt, with its group shares in the README; the row stays on the pending list.
+   * - 19
+     - The bitline capacitors were thick-oxide MOS gates, neither sg13_lv devices nor the kit's
+       capacitor, and they cut the split at ss.
+     - Medium
+     - They are gone. Every device of colrd is sg13_lv, and no capacitor remains on a bitline.
+     - LVS of the drawn column (colrd.toml), and trimdac at the five corners and at ff, 1.32 V,
+       -40 C.
+   * - 20
+     - The leakage row's pending reason blamed the sign-off command, which reads each
+       out_of_reach entry as the file of one attempt's record.
+     - Low
+     - The locked row names doc/records/array_leakage_1.md to _3.md, which hold the three
+       recorded cells, and the reason no longer starts with 'tool:'.
+     - The sign-off run, which reports the row as unmet and out of reach.
+   * - 21
+     - CI leaves signoff/long.toml, with model_agreement, to make targets.
+     - High
+     - Covered by the next step's work, which runs every configuration in CI.
+     - Next step.
+   * - 22
+     - CI time moves with the machine, about 2.1 times between two runs of one commit.
+     - Medium
+     - Covered by the next step's work. The README already gives each bench's time with the
+       time of the rw run at tt from the same run.
+     - The README's time table; next step.
+   * - 23
+     - One run of model_agreement gave no figure (ss sample 2, no operating point).
+     - Medium
+     - Covered by the next step's work on the model bench.
+     - Next step.
+   * - 24
+     - The drawn column was 172.69 um tall, with about 26 fF of wire on each amplifier's sense
+       enable and 16 to 27 fF on the output lines.
+     - Medium
+     - The column is redrawn at 30.00 by 121.25 um, with 22.9 fF on each sense enable and 10 to
+       24 fF on the output lines. Fitting the cell's pitch still waits for a drawn array.
+     - colrd.toml (DRC, LVS, colrd_trim_step) and power at tt.
+   * - 25
+     - The amplifiers' first budget needed Mc1 and Mc2 smaller than the offset allows.
+     - High
+     - Mc1 and Mc2 keep 18/0.2 um. The raw offset sigma at tt is 6.1 mV on port A.
+     - trim at tt, ss and ff (offset_raw_mv, offset_trimmed_mv).
+   * - 26
+     - A lighter fn or fp moves the trim step past its limit.
+     - High
+     - The tail halves were sized again with each change of the input condition and the drawing
+       (40, then 62 fingers), and each attempt ran trimdac at the five corners and at ff, 1.32 V,
+       -40 C.
+     - trimdac at every corner, colrd.toml's trimdac, and the crossings run.
+   * - 27
+     - The model's first budget was below its measured parts.
+     - High
+     - Covered by the next step's work on the model bench.
+     - Next step.
+   * - 28
+     - The co-simulated test mode cannot run a search in 300 core-seconds.
+     - High
+     - Covered by the next step's work, which keeps it as a recorded run outside CI.
+     - Next step.
+   * - 29
+     - The trim benches' savings of CI time were already spent.
+     - Medium
+     - Covered by the next step's work on CI's time. trimdac now reads its decisions 1.5 ns after
+       sense enable, which costs time (Fiedux Design Failures, section 30).
+     - The README's time table; next step.
+   * - 30
+     - A mismatch draw stepped by 6.04 mV from code 0 to -1 on port B at ss, and its trimmed offset
+       fell to -3.88 mV.
+     - High
+     - Not fixed. The make carry target prints that step over 30 mismatch samples at tt, ss and ff,
+       and the README records it. The units are not yet sized for matching at the carry, which
+       stays on the pending list with the record.
+     - make carry (recorded in the README); offset_trimmed in CI.
+
+9. Review of the Neutralised Amplifier
+======================================
+
+Before the design work of this step, one reviewer who had no part in it read the specification,
+the plan and a list of the proposed changes (bitline capacitors removed, cross-coupled neutralising
+capacitors, the reading port's wordline falling at sense enable, the power bench's split, the
+compacted column and the units sized for the carry), with the landed netlists for device sizes. It
+ran four single-amplifier ngspice runs. The table gives each case that it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 26
+     - With the wordline cut at sense enable, the low bitline stops at 0.36 V, and the losing input
+       device conducts through the always-on tail half until sense enable falls: +37.6 fJ in the
+       amplifier against -20.9 fJ on the bitlines, a column at tt.
+     - Medium
+     - The wordline stays on to the falling edge. The same case on the kept amplifier cost 203 fJ
+       a read, and a tail device turned off by the outputs still left 26 fJ (Fiedux Design
+       Failures, section 33, attempt 4).
+     - power at tt.
+   * - 27
+     - The power budget does not close with the neutralisers and the wordline cut.
+     - Medium
+     - The neutralisers kept are the ones on sense enable, not the cross-coupled ones of the
+       proposal, which did not restore the trim (Fiedux Design Failures, section 29). The power
+       row is not met; its shares are in the README beside the budget.
+     - power at tt (pending).
+   * - 28
+     - The units cannot be sized to pass the 3.0 mV carry step over 30 samples: a unit of
+       0.15/0.13 um has about 8.5 % current mismatch at ss, the carry switches 62 devices, and
+       passing every sample would take units about 200 times larger. A sign-magnitude decode
+       would switch one device there.
+     - Medium
+     - Not fixed. The carry is recorded by make carry, and the unit sizing or a recoded trim
+       stays on the pending list.
+     - make carry; offset_trimmed in CI.
+   * - 29
+     - The wordline cut lands after most of the drag, because its path is a stage longer than
+       sense enable's.
+     - Low
+     - No cut is made. The read cell's lowest high node stays over 550 mV above its trip point
+       (access at every corner).
+     - access at every corner (cell margin).

@@ -451,3 +451,111 @@ cycle's decision, so every run failed on a missing measure; the transient now en
 The model itself reset an undecided amplifier at the clock's falling edge, while sense enable
 falls 0.32 to 0.76 ns later (make model), and a read at ss decides in that time; the model now
 resets it when sense enable falls.
+
+## 29. Trim on Floating Bitlines Without the Capacitors
+
+With the thick-oxide capacitors of section 13 taken off, the range of the trim on one schematic
+column fell from +35.2 to +14.5 mV at tt (a scratch deck of the trimdac stimulus at codes -16, -1,
+0 and +15, not a sign-off bench). Four fixes aimed at the differential part of the drag changed
+little, each at tt on the same deck.
+
+| Attempt | Change | Range, code +15 |
+|---|---|---|
+| 1 | MOS capacitor from each input to the other side's tail node, 5.4/0.3 and 8/0.3 um | +16.0 and +15.5 mV |
+| 2 | MOS capacitor from each input to the other side's first-stage node, 4/0.3 and 8/0.3 um | +15.3 and +15.8 mV |
+| 3 | Attempts 1 and 2 together | +17.5 mV |
+| 4 | Input pair at 4/0.3 um | +13.7 mV |
+
+A transient at the threshold showed the cause. Both bitlines fall by about 0.6 V at tt as the pair's
+channel forms, so the pair's overdrive, and with it the current imbalance that the tail halves set,
+collapses for the common-mode part of the drag, whichever side it comes from. A neutraliser on
+sense enable returns charge of the same kind: an NMOS under each input whose source and drain are
+sae, so that its channel empties into sae as sae rises. At 1/0.3 um the range was +25.7 mV at tt,
+at 2/0.3 um +39.1 (tt), +38.2 (ss) and +46.0 mV (ff), and at 3/0.3 um the kick overran the drag
+and the carry at tt read 7.3 mV. The same device driven from a local inverter after the amplifier's
+own inverted sense enable, about two gate delays later, gave only +22 mV at tt, so the kick must
+come with the tail's turn-on. The kept size is 1/0.3 um on the drawn column (section 32).
+
+## 30. Trim Decisions Read Too Early at fs
+
+With the neutralisers, trimdac at fs (schematic) printed steps of 3.0 to 3.6 mV around code 0 and
+2.2 to 2.5 mV elsewhere, with the decision read 1.0 ns after sense enable. Near code 0 the two sides
+are alike and the amplifier decides slowest. Read 1.5 ns after sense enable the same steps were
+2.14 to 2.26 mV, and read 2.1 ns after it they did not change further. trimdac now reads 1.5 ns
+after sense enable, as the trim bench reads 2.1 ns after it.
+
+## 31. Sense-Enable Edge in the Trim Benches
+
+The neutraliser's kick depends on how sense enable rises. A kit buffer (sg13g2_buf_4) into one
+column gave a range of +39.1 mV at tt, and the same buffer with 150 fF more on sae gave +45.0 mV
+(schematic, 2/0.3 um neutralisers). The trim benches therefore drive each sense enable through one
+sixteenth of ctrl's last two sense-enable stages, the share of one column, and a test checks that
+share against ctrl.spice.
+
+## 32. Port Balance on the Compacted Column
+
+The compacted column (30.00 by 117.03 um at 40 tail fingers) left port B's bitlines with 15.4 and
+15.0 fF of drawn wire against 9.7 and 10.0 fF on port A. With the neutralisers the step grows with
+the bitline load, and trimdac at all five corners (extracted, 1/0.3 um neutralisers, 40 fingers)
+printed port B's steps about 15 % above port A's: 5.58 mV at ff on B against 4.85 mV on A. One set
+of tail halves could then not serve both ports, because the step at ff on B needed a scale of 0.54
+and the range at fs on A one of 0.59. On copies of the extracted netlist, 8 fF more on each of port
+A's bitlines made the two ports agree within 1 %, and the largest step at the cold fast crossing
+over the smallest range per step (at fs) was 1.34, against the 1.41 that the two rows allow. The
+drawing now gives port A's bitlines a screened Metal5 stub each (15.3 and 15.6 fF against 15.6 and
+15.2 fF on port B). A first stub without its ground lines coupled 1.3 fF to port B's bitline on the
+same side, which would pass port B's read swing into port A as a difference, so each stub runs
+between two grounded Metal5 lines. The tail halves went to 62 fingers, and trimdac on the redrawn
+column met every trim row at the five corners and at ff, 1.32 V, -40 C (section 33).
+
+## 33. Power on the Drawn Column
+
+The power bench prints each block group's share from supplies split in its own copy of the top
+level. Attempt 1 is the self-timed sense-enable pulse of section 19.
+
+Attempt 2 is the kept design: the neutralisers of section 29 in place of the bitline capacitors,
+the column compacted from 26.46 by 172.69 um to 30.00 by 121.25 um, and port A's stubs. At tt the
+power bench printed 2.31 mW on colrd's schematic (2/0.3 um neutralisers, 59 fingers) and, on the
+drawn column, 2.90 mW with 40 fingers and no stubs, and 3.01 mW with 62 fingers and the stubs,
+against 3.60 mW before. The drawn column's wiring costs about 130 fJ an amplifier a read: on a
+one-column read deck at tt (extracted, a scratch deck), taking out the capacitors of the output
+lines saved 40 fJ, of sp, sn and tl 37 fJ, of fn and fp 33 fJ and of sae 19 fJ within the amplifier.
+Sense enable alone takes 1.69 pJ a cycle of ctrl's 2.97 pJ (the same bench with ctrl's supply split
+by stage, a scratch copy).
+
+Attempt 3 (not kept) put a source gate, an NMOS on sae, between each input device and its tail node,
+so that the pair no longer charges sp, sn and tl (about 90 fF of drawn wire and the trim network)
+up to vdd less a threshold in every reset. On the one-column read deck at tt (schematic) an
+amplifier's read took 174 fJ against 237 fJ. The tail network then starts each decision from 0 V,
+and the trim step follows the pair's overdrive. With a clamp that holds the network at 0 V in reset,
+the range at code +15 was +40.7 mV at ff, 1.32 V, -40 C and +27.6 mV at sf, a ratio of 1.48 where
+the two trim rows allow 1.41. Without the clamp the network's level followed leakage, and the range
+at ff with 85 C (+33.5 mV) differed from the one at -40 C (+41.3 mV).
+
+Attempt 4 (not kept) let the reading port's wordline fall as its amplifiers fire. On the one-column
+read deck at tt (schematic, 2/0.3 um neutralisers) the bitlines took 31.9 fJ in place of 57.4 fJ,
+but the amplifier took 448.9 fJ in place of 245.6 fJ. The low bitline then stays above the input
+device's threshold, and the losing side conducts through the static tail half until sense enable
+falls. A device in the tail that the amplifier's outputs turn off after the decision brought the
+amplifier back to 297.5 fJ, still 26 fJ a read more than with the wordline held.
+
+The row stays open at 3.01 mW. What remains is the double-tail amplifier's own switched capacitance
+with Mc1 and Mc2 at their area, its drawn wiring, sense enable, and the written and read bitlines.
+
+## 34. Carry Bench Read After Reset
+
+The first carry bench took the trimdac stimulus, whose sense enable falls 2.0 ns into the run, and
+read the decision at 2.9 ns, after the reset. Its decisions were then about 10 nV of noise, and one
+sample printed a threshold of -226 mV on port B. Sense enable now stays high to the end of the run.
+
+## 35. Drawing the Compacted Column
+
+Taking the capacitors out brought two wells' ties too close together, and DRC failed on their
+buried layers (NBL.c, NBL.d); the precharge tie moved between the precharge rows. The first drawing
+with the trim drivers beside the first stage passed DRC but failed LVS with fn, fp and the latch
+and buffer nets shorted to vdd, because the ties of the second driver pair used full-width Metal2
+tracks that both outer vdd straps hooked; those ties now have a track of their own on each side.
+The crossing trim inputs then ran 0.42 um from the fn and fp links and put 0.36 fF more on fn than on
+fp, so every crossing moved to the band over the head tie. An inner trim line 1.5 um from the sp
+trunk added 0.6 fF to sp alone; the first stage's straps now run past the tails as a screen, and sp
+and sn differ by 0.15 fF.
