@@ -59,8 +59,9 @@ Xm2     fp   inn   sn   vss sg13_lv_nmos w=8u    l=0.3u  ng=8
 * floating bitlines down by about 0.6 V at tt, which starves the pair and cut
 * the trim range from 35 to 14 mV. Each device's channel sits under its
 * input while sae is low and empties into sae as it rises, so it returns
-* charge of the same physics to the bitline. At 3/0.3 um the kick overran the
-* drag and the steps lost their order.
+* charge of the same kind to the bitline at the same time. At 3/0.3 um the
+* kick overran the drag and the steps lost their order. Note that each one
+* passes about 1.4 nA of gate current at ff, 1.32 V, 85 C while sae is low.
 Xneut1  sae  inp   sae  vss sg13_lv_nmos w=1u    l=0.3u  ng=1
 Xneut2  sae  inn   sae  vss sg13_lv_nmos w=1u    l=0.3u  ng=1
 
@@ -98,9 +99,10 @@ Xeq     sp   sae   sn   vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
 * Static halves in triode carry the pair current once Msw1/Msw2 close, so
 * the unbalanced conductance never collapses. They use the units' 0.15u
 * finger, length and gate drive, so the step follows a ratio of like devices.
-* Fewer fingers give a larger step and bend the ends of the range up. On
-* 40 fF bitline capacitors, 59 fingers balance the smallest range (sf) against
-* the largest step (ff), and 61 left sf at +31.3 mV.
+* Fewer fingers give a larger step and bend the ends of the range up. On the
+* drawn column with the neutralisers, 62 fingers balance the smallest range
+* (fs, +33.1 mV) against the largest step (ff at -40 C, 2.92 mV), and 40
+* fingers stepped by 5.6 mV at ff.
 Xhp     sp   vdd   tl   vss sg13_lv_nmos w=9.3u  l=0.13u ng=62
 Xhn     sn   vdd   tl   vss sg13_lv_nmos w=9.3u  l=0.13u ng=62
 
