@@ -1,12 +1,13 @@
 # Fiedux
 
 Fiedux is a 16-word by 16-bit true dual-port SRAM hard macro on IHP SG13G2. It is built from sg13_lv
-devices, with thick-oxide bitline capacitors, for 1.08 to 1.32 V and -40 to 85 C, and runs at 250
-MHz on both ports at once. Each port's columns are read by a double-tail sense amplifier with cross-
+devices for 1.08 to 1.32 V and -40 to 85 C, and runs at 250 MHz on both ports at once. Each port's columns are read by a double-tail sense amplifier with cross-
 coupled PMOS control transistors (Mc1, Mc2), NMOS switches under the input pair (Msw1, Msw2) and a
-5-bit signed tail-imbalance offset trim. A production test mode finds each amplifier's trim code by
-binary search, with the bitlines floating after precharge as in a read and one extra trim unit
-switched in to centre the search's residual. Each block is a hand-written SPICE subcircuit, one a
+5-bit signed tail-imbalance offset trim. Two neutralisers on sense enable return to the floating
+bitlines the charge that the input pair's channel takes from them as the amplifier fires, so the
+trim holds its step in a read's own input condition. A production test mode finds each amplifier's
+trim code by binary search, with the bitlines floating after precharge as in a read and one extra
+trim unit switched in to centre the search's residual. Each block is a hand-written SPICE subcircuit, one a
 file in `spice/`; the array, the whole macro and the critical-path netlist are typed out by the
 scripts beside them. The column periphery (colrd) is drawn by a script with the kit's PCells, and
 every bench simulates its extracted netlist. The test-mode logic is synthesisable SystemVerilog
@@ -34,8 +35,8 @@ buffers, and the co-simulated test-mode search (section 2) drives them from the 
    |             |            |                      v              |
  +----------+  +----------+  +------------------------------------------+
  | 2 predec |  | 16 wdrv  |  | 16 colrd (drawn): precharge and equalize |
- | 16 rowdec|  | (DIN reg)|  | A and B, bitline capacitors, sense       |
- +----------+  +----------+  | amplifiers A and B with trim, TM unit    |
+ | 16 rowdec|  | (DIN reg)|  | A and B, sense amplifiers A and B with   |
+ +----------+  +----------+  | neutralisers, trim and TM unit           |
    |             |           +------------------------------------------+
    | WLA[15:0]   | BLA, BLBA      | BLA, BLBA, BLB, BLBB    | outp, outn
  +---------------------------------------+              +--------------+

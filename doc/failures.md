@@ -559,3 +559,25 @@ The crossing trim inputs then ran 0.42 um from the fn and fp links and put 0.36 
 fp, so every crossing moved to the band over the head tie. An inner trim line 1.5 um from the sp
 trunk added 0.6 fF to sp alone; the first stage's straps now run past the tails as a screen, and sp
 and sn differ by 0.15 fF.
+
+## 36. Major Carry Under Mismatch
+
+The step from code 0 to -1 trades side n's 16-unit group for the 15 units of bits 0 to 3 and side p
+the reverse, so 62 single 0.15/0.13 um devices switch for a net change of two units. `make carry`
+(`carry/carry.toml`, 30 mismatch samples, both ports, extracted colrd, commit cefe0d1) printed the
+figures below against 3.0 mV.
+
+| Corner | Mean | Sigma | Largest | Smallest | Over 3.0 mV | Below zero |
+|---|---|---|---|---|---|---|
+| tt | 2.27 mV | 1.32 mV | 4.64 mV | -0.86 mV | 19 of 60 | 3 |
+| ss | 2.31 mV | 1.94 mV | 5.97 mV | -2.06 mV | 23 of 60 | 8 |
+| ff | 2.46 mV | 1.04 mV | 4.20 mV | -0.04 mV | 18 of 60 | 1 |
+
+The units were not resized in this step. A unit's current mismatch is about 8.5 % at ss (a Monte
+Carlo of one 0.15/0.13 um device in the design review), and passing every sample would take units
+about 200 times larger, which the tail nodes' switched capacitance cannot carry. A sign-magnitude
+decode of the two's-complement code, with each code step one unit of twice the width on one side,
+switches a single device from 0 to -1 and 15 at the 7-to-8 carries. The trimmed offset of the same
+seeds stays within -2.72 to +1.41 mV, because the search lands below the carry and the half-step
+unit centres its residual, but a sample with a carry step over about 5.3 mV and its threshold just
+above it would end outside +-4 mV.
