@@ -628,3 +628,66 @@ ran four single-amplifier ngspice runs. The table gives each case that it showed
      - No cut is made. The read cell's lowest high node stays over 550 mV above its trip point
        (access at every corner).
      - access at every corner (cell margin).
+
+10. Review of the Built Amplifier
+=================================
+
+After the design work, a second fresh reviewer read the specification, the plan, the first
+proposal and a list of what was built (neutralisers on sense enable, 62 tail fingers, no wordline
+cut, the compacted column with port A's stubs, the trim benches' sense-enable drive), with the
+netlists and the trim benches for their sizes and single-run figures. It ran three one-device
+ngspice runs. The table gives each case that it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 30
+     - Each neutraliser passes about 1.44 nA of gate current at ff, 1.32 V, 85 C while sense enable
+       is low, which adds about 0.36 nA a bit to the array leakage row.
+     - High
+     - Not fixed. The leak bench prints 3.12 nA a bit against 2.74 nA before, and the pending row
+       says what the neutralisers add. The kit's MIM capacitor from each input to sae (about
+       1.4 by 1.4 um) passes no gate current but does not follow the pair's threshold over the
+       corners as the MOS device does; it is the next candidate.
+     - leak at ff (pending, out of reach).
+   * - 31
+     - The units are not sized for the major carry, so a sample with a carry step over about
+       5.3 mV and its raw threshold just above it ends outside +-4 mV after the search (about
+       0.3 % of amplifiers by the recorded spread), though the fixed draw of CI passes.
+     - High
+     - Not fixed; carry-unit-matching on the pending list holds the make carry record.
+     - make carry; offset_trimmed in CI.
+   * - 32
+     - The power row is missed at 3.01 mW, and ctrl's sense-enable chain is still sized for the
+       old column's load.
+     - High
+     - Not fixed. The chain's own capacitance is about a seventh of sense enable's 1.69 pJ, so a
+       smaller chain cannot close the row alone. The row stays on the pending list with its four
+       attempts.
+     - power at tt (pending).
+   * - 33
+     - trimdac reads 1.5 ns after sense enable, where the trim bench's comment says that the old
+       amplifier at ss was still undecided 1.1 ns after it.
+     - Medium
+     - None needed: on the extracted column at ss, sf and fs the thresholds at codes -16 to +15
+       read 1.5 ns and 2.1 ns after sense enable differ by 0.05 mV at most (a scratch deck of the
+       trimdac stimulus). The trim bench read 1.5 ns after sense enable at ss found the same 60
+       codes as at 2.1 ns.
+     - trimdac at every corner.
+   * - 34
+     - The crossings at low supply and high temperature were not run.
+     - Medium
+     - make crossings ran on the tree of commit 99df815 and ended SIGNOFF PASS (README, section 3):
+       the smallest range is +33.3 mV at ff, 1.08 V, 85 C and the largest step 2.92 mV at ff,
+       1.32 V, -40 C.
+     - make crossings.
+
+The reviewer found the neutralisers' mismatch (about 0.1 mV on the raw sigma), the writing port's
+load on the reading port, the test mode's common-mode kick (60 to 90 mV upward) and the sense-enable
+delay at ss (about 15 ps more) closing.

@@ -8,7 +8,8 @@ Fiedux is a 256-bit SRAM with two fully independent read-write ports, built from
 1.08 to 1.32 V and -40 to 85 C. Both ports run at 250 MHz at once. The array holds 16 rows of 16
 8T dual-port cells, and every column has one double-tail sense amplifier for each port, with
 cross-coupled PMOS control transistors (Mc1, Mc2), NMOS switches under the input pair (Msw1,
-Msw2) and a 5-bit signed tail-imbalance trim. A production test mode finds the 32 trim codes by a
+Msw2), neutralisers on sense enable that return the input pair's drag on the floating bitlines,
+and a 5-bit signed tail-imbalance trim. A production test mode finds the 32 trim codes by a
 binary search on chip and keeps them in a 160-bit register, which the tester reads out and reloads
 through port B.
 
@@ -43,15 +44,15 @@ of the row that the other port writes in the same cycle returns undefined data i
 the written data from the next cycle on.
 
 The timing below is the specification's, with the figures of the clean-clone sign-off run at
-commit c2c5d3f (extracted colrd, every corner).
+commit cefe0d1 (extracted colrd, every corner).
 
 | Parameter | Min | Max | Figure (run, view) |
 |---|---|---|---|
 | Clock period, both ports | 4.0 ns | | rw passes at every corner, and at 3.03 ns at tt (sign-off run, extracted colrd) |
 | Setup of ADDR, EN, WE, DIN before CLK | 0.2 ns | | design budget |
 | Hold of ADDR, EN, WE, DIN after CLK | 0.1 ns | | design budget |
-| Read access, CLK to DOUT into 20 fF | | 3.5 ns | 2.62 ns at ss; tt 1.63, ff 1.16, fs 2.10, sf 2.02 (access, extracted colrd) |
-| Bitline split at sense enable, ss | 100 mV | | 130 mV (access, extracted colrd) |
+| Read access, CLK to DOUT into 20 fF | | 3.5 ns | 2.62 ns at ss; tt 1.64, ff 1.18, fs 2.11, sf 2.03 (access, extracted colrd) |
+| Bitline split at sense enable, ss | 100 mV | | 225 mV (access, extracted colrd) |
 
 ## 4. Test Mode
 
@@ -153,14 +154,14 @@ test that fails on any unknown output. All pass.
 ## 5. Electrical Characteristics
 
 The table gives each row of the specification at each corner of the clean-clone sign-off run at
-commit c2c5d3f (`.ci/run`, extracted colrd, every other block from its schematic). The corners are
+commit cefe0d1 (`.ci/run`, extracted colrd, every other block from its schematic). The corners are
 tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 85 C), fs and sf (1.08 V, 85 C).
 
 | Parameter | Limit | tt | ss | ff | fs | sf |
 |---|---|---|---|---|---|---|
-| Read access (ns) | 3.5 max | 1.63 | 2.62 | 1.16 | 2.10 | 2.02 |
-| Largest trim step (mV) | 3.0 max | 2.60 | 2.43 | 2.95 | 2.48 | 2.38 |
-| Trimmed offset, worst of 30 samples (mV) | +-4 | +-1.59 | -1.78 | -2.35 | not run | not run |
+| Read access (ns) | 3.5 max | 1.64 | 2.62 | 1.18 | 2.11 | 2.03 |
+| Largest trim step (mV) | 3.0 max | 2.65 | 2.69 | 2.85 | 2.40 | 2.58 |
+| Trimmed offset, worst of 30 samples (mV) | +-4 | -2.16 | -2.72 | -1.78 | not run | not run |
 | Test mode, wrong samples | 0 | 0 | 0 | 0 | 0 | 0 |
 | Function at 250 MHz, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 |
 
@@ -168,12 +169,12 @@ The other rows are given at the corner that the specification names.
 
 | Parameter | Limit | Figure | Corner | Run, view |
 |---|---|---|---|---|
-| Bitline split at sense enable | 100 mV min | 130 mV | ss | access, extracted colrd |
+| Bitline split at sense enable | 100 mV min | 225 mV | ss | access, extracted colrd |
 | Read SNM, mean less 3 sigma of 30 samples | 60 mV min | 87.0 mV | fs | snm, schematic |
-| Trim range, code +15 | +32 mV min | +33.1 mV | sf, port B | trimdac, extracted colrd |
-| Trim range, code -16 | -32 mV max | -35.6 mV | sf | trimdac, extracted colrd |
-| Array leakage per bit | 1.5 nA max | 2.74 nA (not met) | ff | leak, extracted colrd |
-| Power, A writes while B reads | 2.5 mW max | 3.60 mW (not met) | tt | power with the logic's clock gates, extracted colrd |
+| Trim range, code +15 | +32 mV min | +33.1 mV | fs, port A | trimdac, extracted colrd |
+| Trim range, code -16 | -32 mV max | -35.4 mV | fs | trimdac, extracted colrd |
+| Array leakage per bit | 1.5 nA max | 3.12 nA (not met) | ff | leak, extracted colrd |
+| Power, A writes while B reads | 2.5 mW max | 3.01 mW (not met) | tt | power with the logic's clock gates, extracted colrd |
 | Cell read current, lower port (the project's own row) | 30 uA min | 39.2 uA | ss | cellread, schematic |
 
 The plots below are drawn by the scripts in `doc/plots/` from the named runs of `make plots`
@@ -209,7 +210,9 @@ model in Icarus. The table gives its run at every corner with two mismatch sampl
 The columns give, per port (A / B), clock to sense enable, clock fall to sense-enable fall, the
 resolution fit of port A (t_100 / tau), the latch, selector and driver, the read split at sense
 enable, the trim step, and the reads of port A and port B (model / transistors), all in ns or mV,
-from `make model` (signoff/long.toml, extracted colrd, every other block from its schematic).
+from `make model` (signoff/long.toml, extracted colrd, every other block from its schematic) on the
+column with bitline capacitors at commit 80b308d. The model bench was not run on the neutralised
+column of this datasheet's other sections.
 
 | Corner | Sample | t_clk_sae (ns) | t_sae_fall (ns) | t_100 / tau (ns) | t_out (ns) | Split (mV) | Step (mV) | Reads A, B (ns) | Error (%) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -234,8 +237,9 @@ was not looked into.
 
 ## 7. Layout
 
-colrd is drawn by a script with the kit's PCells (26.46 by 172.69 um) and passes the kit's DRC deck
-and LVS in the sign-off run. The rest of the macro is not drawn.
+colrd is drawn by a script with the kit's PCells (30.00 by 121.25 um) and passes the kit's DRC deck
+and LVS in the sign-off run. Port A's bitlines carry screened open stubs, so that both ports'
+bitlines carry the same drawn load (15.2 to 15.6 fF). The rest of the macro is not drawn.
 
 ![colrd layout](colrd_layout.png)
 
@@ -245,12 +249,12 @@ The table lists every row or part that is not met, with its reason.
 
 | Item | Figure | Reason |
 |---|---|---|
-| Power, A writes while B reads | 3.60 mW at tt against 2.5 mW | The 40 fF bitline capacitors that the trim in a read's input condition needs add about 0.55 mW, and the drawn column's bitline and output wiring about 0.2 mW each |
-| Array leakage per bit | 2.74 nA at ff against 1.5 nA | Two minimum access devices and a minimum pull-down of an 8T sg13_lv cell already pass 1.77 nA at ff, 85 C, and neither a narrower nor a longer device leaks less |
-| Trim step at the cold fast crossing | 3.05 mV against 3.0 mV | Met at the five corners; more tail-half fingers would lower the step and the smallest range together (make crossings, outside CI) |
-| Column pitch | 26.46 um against the cell's 5.0 um | The array is not drawn |
-| Model agreement | met at every corner and sample outside CI | A model run takes 320 to 400 core-seconds, and CI's time does not hold its ten runs |
-| Test-mode search with the logic | met at tt, ss and ff outside CI | A run takes about 566 core-seconds; CI's tm bench drives the trim inputs from bench buffers |
+| Power, A writes while B reads | 3.01 mW at tt against 2.5 mW | The double-tail amplifier's switched capacitance with Mc1 and Mc2 at their area, its drawn wiring, sense enable and the bitlines take more than the budget; four attempts are recorded |
+| Array leakage per bit | 3.12 nA at ff against 1.5 nA | Two minimum access devices and a minimum pull-down of an 8T sg13_lv cell already pass 1.77 nA at ff, 85 C, and neither a narrower nor a longer device leaks less; the neutralisers add about 0.36 nA of gate current |
+| Trim step at the major carry over mismatch | 18 to 23 of 60 steps over 3.0 mV at tt, ss and ff | The units are single 0.15/0.13 um devices, and the carry from 0 to -1 switches 62 of them (make carry, outside CI) |
+| Column pitch | 30.00 um against the cell's 5.0 um | The array is not drawn |
+| Model agreement | met in 9 of 10 runs outside CI, on the column with bitline capacitors | A model run takes 320 to 400 core-seconds, and CI's time does not hold its ten runs; not run on the neutralised column |
+| Test-mode search with the logic | met at tt, ss and ff outside CI, on the column with bitline capacitors | A run takes about 566 core-seconds; CI's tm bench drives the trim inputs from bench buffers; not run on the neutralised column |
 | Trim logic's code outputs | no minimum delay set | The flow does not yet check that a code changes only after sense enable has fallen |
 | DOUT at power-up | undefined | The output latches are set only by a port's amplifiers, so DOUT is defined from a port's first read or, in TM, from the first CLKB cycle |
 
