@@ -179,7 +179,8 @@ The other rows are given at the corner that the specification names.
 
 The plots below are drawn by the scripts in `doc/plots/` from the named runs of `make plots`
 (trimdac at tt, ss and ff, trim at tt with 30 mismatch samples, and access at ss, run again with a
-raw file), all with colrd as extracted. Each plot's title names its run.
+raw file), all with colrd as extracted, run on 2026-12-26 on the circuits of commit cefe0d1. Each
+plot's title names its run.
 
 ![trim transfer](trim_transfer.png)
 
