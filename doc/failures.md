@@ -539,6 +539,13 @@ device's threshold, and the losing side conducts through the static tail half un
 falls. A device in the tail that the amplifier's outputs turn off after the decision brought the
 amplifier back to 297.5 fJ, still 26 fJ a read more than with the wordline held.
 
+ctrl's sense-enable driver keeps its last stage of 24/48 um. On the compacted column each amplifier
+puts 22.9 fF of wire on sae, against 25.7 fF before, and the neutralisers take about 5 fC each as
+sae rises, so the load that the driver was sized for is about the same. Sense enable at ss comes
+1.34 ns after the clock (access, sign-off run), against the 1.4 ns that the plan allows at every
+corner, which leaves no room for a weaker driver. The chain's own capacitance is about a seventh of
+sense enable's 1.69 pJ a cycle.
+
 The row stays open at 3.01 mW. What remains is the double-tail amplifier's own switched capacitance
 with Mc1 and Mc2 at their area, its drawn wiring, sense enable, and the written and read bitlines.
 
