@@ -667,7 +667,7 @@ ngspice runs. The table gives each case that it showed.
      - The power row is missed at 3.01 mW, and ctrl's sense-enable chain is still sized for the
        old column's load.
      - High
-     - Not fixed. The chain's own capacitance is about a seventh of sense enable's 1.69 pJ, so a
+     - Not fixed. The chain's own capacitance takes about a fifth of sense enable's 1.69 pJ, so a
        smaller chain cannot close the row alone. The row stays on the pending list with its four
        attempts.
      - power at tt (pending).

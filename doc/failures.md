@@ -543,7 +543,7 @@ ctrl's sense-enable driver keeps its last stage of 24/48 um. On the compacted co
 puts 22.9 fF of wire on sae, against 25.7 fF before, and the neutralisers take about 5 fC each as
 sae rises, so the load that the driver was sized for is about the same. Sense enable at ss comes
 1.34 ns after the clock (access, sign-off run), against the 1.4 ns that the plan allows at every
-corner, which leaves no room for a weaker driver. The chain's own capacitance is about a seventh of
+corner, which leaves no room for a weaker driver. The chain's own capacitance takes about a fifth of
 sense enable's 1.69 pJ a cycle.
 
 The row stays open at 3.01 mW. What remains is the double-tail amplifier's own switched capacitance
