@@ -304,6 +304,11 @@ core-seconds a run, ten runs) and the co-simulated test-mode search (about 566 a
 would add about 5,200 and do not fit, so they run by `make model` and `make tm-search`
 (section 2.1), and `make carry` and `make crossings` run outside CI too.
 
+A second clean-clone run, at commit cc89517 (documents changed only), printed the same figures in
+41 minutes 57 seconds and 16,373 core-seconds, with the rw run at tt at 607 s and the flow at 543
+core-seconds against 449, so the machine was slower still; by the rw yardstick that is about 11,900
+core-seconds at the speed of the run at c2c5d3f.
+
 ## 7. Contents
 
 | Folder | Contents |
