@@ -271,43 +271,42 @@ runs the named runs of the datasheet's plots and draws them. The targets outside
 The generated decks (whole macro and access) run at reltol 1e-3, and the trim benches at the
 configuration's 1e-4, each on one ngspice thread. The trim benches start each operating point with
 gmin stepping (noopiter), because the plain Newton iterations always failed there. The table
-gives each bench's runs and run time in the clean-clone `.ci/run` of section 2, on commit cefe0d1,
-with nothing else on the machine, together with the rw run at tt of the same run, the yardstick by
-which runs on different machines compare. Run times are taken from the times of each run's files,
-and each run is one single-threaded process, so they stand for its core-seconds, except the flow,
-which runs on two threads and prints its own core-seconds.
+gives each bench's runs and run time in the last clean-clone `.ci/run`, at commit cc89517 (the
+circuits of section 2's run at cefe0d1, with the same figures), with nothing else on the machine,
+together with the rw run at tt of the same run, the yardstick by which runs on different machines
+compare. Run times are taken from the times of each run's files, and each run is one
+single-threaded process, so they stand for its core-seconds, except the flow, which runs on two
+threads and prints its own core-seconds.
 
 | Configuration | Bench | Runs | Run time (s) |
 |---|---|---|---|
-| fiedux | rw | 6 | 3,566 (629 at tt) |
-| fiedux | march | 1 | 1,739 |
-| fiedux | access (8 cycles) | 5 | 2,161 |
-| fiedux | trim | 90 | 3,961 |
-| fiedux | trimdac | 5 | 1,404 |
-| fiedux | tm | 5 | 1,311 |
-| fiedux | power, leak, snm, cellread | 33 | 392 |
-| fiedux | flow (two threads) | 1 | 449 core-seconds (312 s) |
+| fiedux | rw | 6 | 3,377 (607 at tt) |
+| fiedux | march | 1 | 1,793 |
+| fiedux | access (8 cycles) | 5 | 2,027 |
+| fiedux | trim | 90 | 4,152 |
+| fiedux | trimdac | 5 | 1,762 |
+| fiedux | tm | 5 | 1,491 |
+| fiedux | power, leak, snm, cellread | 33 | 458 |
+| fiedux | flow (two threads) | 1 | 543 core-seconds |
 | fiedux | logic | 1 | under 1 |
-| colrd | trimdac | 3 | 853 |
+| colrd | trimdac | 3 | 873 |
 | both | DRC, LVS, extraction and the four faults | | about 35 |
 
-That run of `.ci/run` took 40 minutes 3 seconds on 8 cores and 15,752 core-seconds of CPU (user
-and system time, as `/usr/bin/time` printed it). The machine was slower than in the README's
-earlier runs: the rw run at tt took 629 s against 440 s in the run at c2c5d3f, and the rw deck of
-commit 41fbc16, the column with bitline capacitors, took 586 s at tt on the same machine right
-after, with five other runs beside it. At the speed of the run at c2c5d3f the whole of CI is
-therefore between about 11,000 (by the rw yardstick) and 11,800 core-seconds (by the old deck's
-rw), under the 14,000 that a two-core machine allows and the aim of 12,600. trimdac reads its
-decisions 1.5 ns after sense enable in place of 1.0 ns (Fiedux Design Failures, section 30), and
-the compacted column's extraction holds 845 capacitors against 667. The model bench (about 350
-core-seconds a run, ten runs) and the co-simulated test-mode search (about 566 a run, three runs)
-would add about 5,200 and do not fit, so they run by `make model` and `make tm-search`
-(section 2.1), and `make carry` and `make crossings` run outside CI too.
-
-A second clean-clone run, at commit cc89517 (documents changed only), printed the same figures in
-41 minutes 57 seconds and 16,373 core-seconds, with the rw run at tt at 607 s and the flow at 543
-core-seconds against 449, so the machine was slower still; by the rw yardstick that is about 11,900
-core-seconds at the speed of the run at c2c5d3f.
+That run of `.ci/run` took 41 minutes 57 seconds on 8 cores and 16,373 core-seconds of CPU (user
+and system time, as `/usr/bin/time` printed it), and the run at cefe0d1 took 40 minutes 3 seconds
+and 15,752 core-seconds with the rw run at tt at 629 s. On this machine the sum is over the 14,000
+core-seconds that a two-core machine allows. The machine was slower than in the README's earlier
+runs: the rw run at tt took 607 s against 440 s in the run at c2c5d3f, the flow 543 core-seconds
+against 424, and the rw deck of commit 41fbc16, the column with bitline capacitors, took 586 s at
+tt on the same machine after the run at cefe0d1, with five other runs beside it. Scaled by the rw
+yardstick, the whole of CI is about 11,900 core-seconds at the speed of the run at c2c5d3f, under
+the aim of 12,600, but no run on that machine confirms it, and `signoff/pending` keeps ci-time-aim
+open. trimdac reads its decisions 1.5 ns after sense enable in place of 1.0 ns (Fiedux Design
+Failures, section 30), and the compacted column's extraction holds 845 capacitors against 667. The
+model bench (about 350 core-seconds a run, ten runs) and the co-simulated test-mode search (about
+566 a run, three runs) would add about 5,200 and do not fit, so they run by `make model` and
+`make tm-search` from `signoff/long.toml`, which CI does not run yet (section 2.1), and
+`make carry` and `make crossings` run outside CI too.
 
 ## 7. Contents
 
