@@ -87,11 +87,14 @@ Xc2     fn   fp    vdd  vdd sg13_lv_pmos w=18u   l=0.2u  ng=9
 * the current, and the step spread from ss to ff grew to 3.6.
 Xtail1  tl   sae   vss  vss sg13_lv_nmos w=8u    l=0.13u ng=4
 
-* sp and sn float in reset, and a trim code that changes there couples
-* through the unit gates: a change from +15 to -16 left them 76 mV apart at
-* sense enable, and port A then decided on the old code. Shorting them while
-* sae is low leaves 0.4 mV.
-Xeq     sp   sae   sn   vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
+* sp and sn are pulled to vdd while sae is low, which also turns the pair
+* off in reset. Left floating there, they charged through the pair in weak
+* inversion, and at ss a decision still held them 30 mV apart 2 ns later:
+* the next threshold moved by about 5 mV towards the last decision, and the
+* test-mode search at the 2 ns low phase ran on in the direction of its first
+* trials. A trim code that changes in reset no longer couples onto them.
+Xrst1   sp   sae   vdd  vdd sg13_lv_pmos w=1u    l=0.13u ng=1
+Xrst2   sn   sae   vdd  vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 
 * ---------------------------------------------------------------------------
 * Tail halves and trim units
@@ -99,12 +102,11 @@ Xeq     sp   sae   sn   vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
 * Static halves in triode carry the pair current once Msw1/Msw2 close, so
 * the unbalanced conductance never collapses. They use the units' 0.15u
 * finger, length and gate drive, so the step follows a ratio of like devices.
-* Fewer fingers give a larger step and bend the ends of the range up. On the
-* drawn column with the neutralisers, 62 fingers balance the smallest range
-* (fs, +33.1 mV) against the largest step (ff at -40 C, 2.92 mV), and 40
-* fingers stepped by 5.6 mV at ff.
-Xhp     sp   vdd   tl   vss sg13_lv_nmos w=9.3u  l=0.13u ng=62
-Xhn     sn   vdd   tl   vss sg13_lv_nmos w=9.3u  l=0.13u ng=62
+* Fewer fingers give a larger step and bend the ends of the range up. With
+* sp and sn reset to vdd, 62 fingers stepped by 3.03 mV at ff and 66 left
+* +31.4 mV of range at fs, so 64 balance the two.
+Xhp     sp   vdd   tl   vss sg13_lv_nmos w=9.6u  l=0.13u ng=64
+Xhn     sn   vdd   tl   vss sg13_lv_nmos w=9.6u  l=0.13u ng=64
 
 * Side p carries 32 - u units and side n carries u, where u = code + 16,
 * so each code step moves two units. The fixed unit on side p and the dummy
