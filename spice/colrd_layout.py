@@ -137,11 +137,11 @@ COLUMN = read_subcircuits(HERE / "colrd.spice").get("colrd") or fail("spice/colr
 # Mirror about the centre line
 # ---------------------------------------------------------------------------
 PAIRS = [("Xpa1", "Xpa2"), ("Xpb1", "Xpb2"), ("Xm1", "Xm2"), ("Xneut1", "Xneut2"),
-         ("Xsw1", "Xsw2"), ("Xr1", "Xr2"), ("Xc1", "Xc2"), ("Xhp", "Xhn"),
+         ("Xsw1", "Xsw2"), ("Xr1", "Xr2"), ("Xrst1", "Xrst2"), ("Xc1", "Xc2"), ("Xhp", "Xhn"),
          ("Xfix", "Xdum"), ("Xhalf", "Xhalfd"), ("Xlp1", "Xlp2"), ("Xln1", "Xln2"),
          ("Xmr1", "Xmr2"), ("Xtmbn", "Xtmdn"), ("Xtmbp", "Xtmdp"), ("Xop1n", "Xon1n"), ("Xop1p", "Xon1p"),
          ("Xop2n", "Xon2n"), ("Xop2p", "Xon2p")]
-SELF = {"Xtail1", "Xtail2", "Xeq", "Xsaebn", "Xsaebp", "Xpa3", "Xpb3"}
+SELF = {"Xtail1", "Xtail2", "Xsaebn", "Xsaebp", "Xpa3", "Xpb3"}
 MIRROR = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS} | {name: name for name in SELF}
 
 
@@ -636,9 +636,14 @@ def unit_rows(instances, rows):
         if (unit.pin("d"), unit.pin("s"), unit.w * half.ng) != (half.pin("d"), half.pin("s"), half.w):
             fail(f"{name} is no unit beside Xhn: it must share its drain, source and finger")
     total = half.ng + len(units)
-    sizes = [total // rows + (1 if k % 2 == 0 and k // 2 < total % rows else 0) for k in range(rows)]
-    if sum(sizes) != total:
-        sizes = [total // rows + (1 if k < total % rows else 0) for k in range(rows)]
+    # Spare fingers go to rows in pairs about the middle row, so that the half keeps its centroid there.
+    base, spare = divmod(total, rows)
+    sizes = [base] * rows
+    if spare % 2:
+        sizes[rows // 2] += 1
+    for k in range(spare // 2):
+        sizes[rows // 2 - 1 - k] += 1
+        sizes[rows - rows // 2 + k] += 1
     slots = [round(size * len(units) / total) for size in sizes]
     slots[rows // 2] += len(units) - sum(slots)
     groups = {}
@@ -734,10 +739,12 @@ def sa_rows(instances):
     tail1 = instances["Xtail1"].ng // 2
     rows = []
 
-    # equalizer of the pair sources, in the PMOS block so that sp and sn stay clear of the unit gates
-    rows.append(Row("equalizer", [
-        (chain(instances, instances["Xm1"].pin("s"), ["Xeq"]), "Xeq", 0, "single"),
-    ], True, [instances["Xeq"].pin("g") + "*"], [" ".join((instances["Xm1"].pin("s"), instances["Xm2"].pin("s")))]))
+    # Pair-source resets, in the PMOS block so that sp and sn stay clear of the unit gates. build_sa
+    # moves them out to the first stage's edge, their drains outward beside the source trunks.
+    sources = " ".join((instances["Xrst1"].pin("d"), instances["Xrst2"].pin("d")))
+    rows.append(Row("source_reset", [
+        (chain(instances, "vdd", ["Xrst2"]), "Xrst2", 0, False),
+    ], True, [instances["Xrst2"].pin("g")], [sources, "vdd"], over=True))
 
     # output stage and reset
     rows.append(Row("reset", [
@@ -1023,6 +1030,10 @@ def build_sa(instances):
     counts = count(upper + tails, {})
     for row in upper + tails:
         row.build(counts, instances)
+    twin, reset = next(row for row in upper if row.name == "source_reset").devices
+    reset.x = max(device.right for row in upper if row.name != "source_reset" for device in row.devices)
+    reset.x -= reset.size[0]
+    twin.x = -reset.right
     core_half = max(device.right for row in upper for device in row.devices)
     core_vdd = -(-(core_half + 420) // 10) * 10
     core_vss = core_vdd + 420
@@ -1196,7 +1207,7 @@ def sa_trunks(rows, instances, taps, top, bottom, levels, zoned, islands, core_s
 
     # sense enable and its bus
     y_sae = levels["sae"]
-    sae_tracks = [g("equalizer", 0), g("reset", 0)] + carrying("sae", ["latch", "switch"])
+    sae_tracks = [g("source_reset", 0), g("reset", 0)] + carrying("sae", ["latch", "switch"])
     sae_tracks += carrying("sae", ["input_upper", "input_lower"], "s")
     enable = (Trunk("sae", sae_tracks, -SAE_TRUNK, ends=[y_sae]), Trunk("sae", sae_tracks, SAE_TRUNK, ends=[y_sae]))
     add(*enable)
@@ -1206,7 +1217,7 @@ def sa_trunks(rows, instances, taps, top, bottom, levels, zoned, islands, core_s
     # pair sources, with the far quarter's source linked across below the switches' gates, where
     # both links lie as far from the input tracks
     y_sp, y_sn = levels["sp"], levels["sn"]
-    sources = [s("equalizer", 0), s("input_upper", 1), s("switch", 0)]
+    sources = [s("source_reset", 0), s("input_upper", 1), s("switch", 0)]
     sources += carrying("sp", tails, "s")
     outer = (Trunk("sp", sources, -(core_straps[0] - 630), ends=[y_sp]),
              Trunk("sn", sources, core_straps[0] - 630, ends=[y_sn]))
