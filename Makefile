@@ -7,7 +7,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 JOBS    ?= 2
 
-.PHONY: all netlists sim bench test pytest signoff corners clean model tm-search plots carry
+.PHONY: all netlists sim bench test pytest signoff corners clean model tm-search tm-column plots carry
 
 all: netlists
 
@@ -88,13 +88,17 @@ carry: extracted
 # ---------------------------------------------------------------------------
 # Benches too long for CI
 # ---------------------------------------------------------------------------
-# Every corner and both samples of model_agreement, and the co-simulated test-mode search at the
-# corners of its row. CI's time does not hold them, so signoff/long.toml keeps them apart.
+# Every corner and both samples of model_agreement, the co-simulated test-mode search at the
+# corners of its row, and the column search at sf. CI's time does not hold them, so
+# signoff/long.toml keeps them apart.
 model: extracted
 	signoff sim signoff/long.toml model -j 2 --out build/model
 
 tm-search: extracted
 	signoff sim signoff/long.toml tm_search -j 3 --out build/tm-search
+
+tm-column: extracted
+	signoff sim signoff/long.toml tm_column -j $(JOBS) --out build/tm-column
 
 # ---------------------------------------------------------------------------
 # Datasheet plots from named runs

@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 GENERATED = ["spice/array.spice", "spice/fiedux.spice", "spice/critpath.spice", "benches/rw.sp", "benches/rw.expect",
              "benches/march.sp", "benches/march.expect", "benches/power.sp", "benches/leak.sp", "benches/tm.sp",
-             "benches/tm.expect", "benches/access.sp", "benches/column_load.spice"]
+             "benches/tm.expect", "benches/tm_column.sp", "benches/access.sp", "benches/column_load.spice"]
 GENERATORS = ["spice/gen_array.py", "spice/gen_fiedux.py", "benches/gen_benches.py"]
 
 
