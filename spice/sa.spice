@@ -13,10 +13,7 @@
 Xsaebn  saeb sae   vss  vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 Xsaebp  saeb sae   vdd  vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 
-* Each bit's inverters are scaled with the units that they drive, 0.15u of
-* NMOS for every unit, so every unit gate sees the same source impedance when
-* the tail nodes swing at sae. With bit 1 driven like bit 0, the odd and even
-* steps differed by about 18 %.
+* code and its complement
 Xb0n    b0   trim0 vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 Xb0p    b0   trim0 vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
 Xb1n    b1   trim1 vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
@@ -37,6 +34,90 @@ Xd3n    d3   b3    vss  vss sg13_lv_nmos w=1.2u  l=0.13u ng=1
 Xd3p    d3   b3    vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
 Xd4n    d4   b4    vss  vss sg13_lv_nmos w=2.4u  l=0.13u ng=1
 Xd4p    d4   b4    vdd  vdd sg13_lv_pmos w=4.8u  l=0.13u ng=1
+
+* Unit gate drivers. Each gate is scaled with the units that it drives, 0.15u
+* of NMOS and 0.3u of PMOS for every unit through its on path, so every unit
+* gate sees the same source impedance when the tail nodes swing at sae. With
+* bit 1 driven like bit 0, the odd and even steps differed by about 18 %.
+* side n, group a: on for a positive code, else code[3:0]
+Xna0n1  na0  b0    na0s vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xna0n2  na0s d4    vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xna0p1  na0  b0    vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
+Xna0p2  na0  d4    vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
+Xna1n1  na1  b1    na1s vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
+Xna1n2  na1s d4    vss  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
+Xna1p1  na1  b1    vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xna1p2  na1  d4    vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xna2n1  na2  b2    na2s vss sg13_lv_nmos w=1.2u  l=0.13u ng=1
+Xna2n2  na2s d4    vss  vss sg13_lv_nmos w=1.2u  l=0.13u ng=1
+Xna2p1  na2  b2    vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
+Xna2p2  na2  d4    vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
+Xna3n1  na3  b3    na3s vss sg13_lv_nmos w=2.4u  l=0.13u ng=1
+Xna3n2  na3s d4    vss  vss sg13_lv_nmos w=2.4u  l=0.13u ng=1
+Xna3p1  na3  b3    vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
+Xna3p2  na3  d4    vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
+
+* side n, group b: code[3:0] for a positive code, else off
+Xnb0n1  nb0  b0    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xnb0n2  nb0  d4    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xnb0p1  nb0s b0    vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xnb0p2  nb0  d4    nb0s vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xnb1n1  nb1  b1    vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xnb1n2  nb1  d4    vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xnb1p1  nb1s b1    vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
+Xnb1p2  nb1  d4    nb1s vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
+Xnb2n1  nb2  b2    vss  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
+Xnb2n2  nb2  d4    vss  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
+Xnb2p1  nb2s b2    vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
+Xnb2p2  nb2  d4    nb2s vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
+Xnb3n1  nb3  b3    vss  vss sg13_lv_nmos w=1.2u  l=0.13u ng=1
+Xnb3n2  nb3  d4    vss  vss sg13_lv_nmos w=1.2u  l=0.13u ng=1
+Xnb3p1  nb3s b3    vdd  vdd sg13_lv_pmos w=4.8u  l=0.13u ng=1
+Xnb3p2  nb3  d4    nb3s vdd sg13_lv_pmos w=4.8u  l=0.13u ng=1
+
+* side n, extra unit: on for a positive code
+Xnxn    nx   d4    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xnxp    nx   d4    vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
+
+* side p, group a: the complement of side n's
+Xpa0n1  pa0  d0    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpa0n2  pa0  b4    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpa0p1  pa0s d0    vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xpa0p2  pa0  b4    pa0s vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xpa1n1  pa1  d1    vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xpa1n2  pa1  b4    vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xpa1p1  pa1s d1    vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
+Xpa1p2  pa1  b4    pa1s vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
+Xpa2n1  pa2  d2    vss  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
+Xpa2n2  pa2  b4    vss  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
+Xpa2p1  pa2s d2    vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
+Xpa2p2  pa2  b4    pa2s vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
+Xpa3n1  pa3  d3    vss  vss sg13_lv_nmos w=1.2u  l=0.13u ng=1
+Xpa3n2  pa3  b4    vss  vss sg13_lv_nmos w=1.2u  l=0.13u ng=1
+Xpa3p1  pa3s d3    vdd  vdd sg13_lv_pmos w=4.8u  l=0.13u ng=1
+Xpa3p2  pa3  b4    pa3s vdd sg13_lv_pmos w=4.8u  l=0.13u ng=1
+
+* side p, group b
+Xpb0n1  pb0  d0    pb0s vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xpb0n2  pb0s b4    vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xpb0p1  pb0  d0    vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
+Xpb0p2  pb0  b4    vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
+Xpb1n1  pb1  d1    pb1s vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
+Xpb1n2  pb1s b4    vss  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
+Xpb1p1  pb1  d1    vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xpb1p2  pb1  b4    vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xpb2n1  pb2  d2    pb2s vss sg13_lv_nmos w=1.2u  l=0.13u ng=1
+Xpb2n2  pb2s b4    vss  vss sg13_lv_nmos w=1.2u  l=0.13u ng=1
+Xpb2p1  pb2  d2    vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
+Xpb2p2  pb2  b4    vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
+Xpb3n1  pb3  d3    pb3s vss sg13_lv_nmos w=2.4u  l=0.13u ng=1
+Xpb3n2  pb3s b4    vss  vss sg13_lv_nmos w=2.4u  l=0.13u ng=1
+Xpb3p1  pb3  d3    vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
+Xpb3p2  pb3  b4    vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
+
+* side p, extra unit
+Xpxn    px   b4    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpxp    px   b4    vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
 
 * half-step unit driver
 Xtmbn   tmb  tm    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
@@ -122,87 +203,108 @@ Xhalfd  sn   vss   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * Every unit is its own single-finger device. With one multi-finger device
 * for each bit, the -1 to 0 carry at ss was 15 % above the mean step.
-* side p, bit 0
-Xp0_0   sp   b0    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* Group a and the extra unit take side n from 0 to 16 units as the code rises
+* from -16 to 0, and group b from 16 to 31 above it, so the major carry from
+* -1 to 0 switches the extra unit alone. Weighted by bit in one group, that
+* carry switched 31 units a side, and its step at ss spread over mismatch with
+* a sigma of 2.15 mV, against about 2.5 mV nominal.
+* side p, group a, bit 0
+Xpa0_0  sp   pa0   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* side p, bit 1
-Xp1_0   sp   b1    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp1_1   sp   b1    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* side p, group a, bit 1
+Xpa1_0  sp   pa1   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpa1_1  sp   pa1   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* side p, bit 2
-Xp2_0   sp   b2    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp2_1   sp   b2    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp2_2   sp   b2    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp2_3   sp   b2    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* side p, group a, bit 2
+Xpa2_0  sp   pa2   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpa2_1  sp   pa2   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpa2_2  sp   pa2   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpa2_3  sp   pa2   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* side p, bit 3
-Xp3_0   sp   b3    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp3_1   sp   b3    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp3_2   sp   b3    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp3_3   sp   b3    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp3_4   sp   b3    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp3_5   sp   b3    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp3_6   sp   b3    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp3_7   sp   b3    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* side p, group a, bit 3
+Xpa3_0  sp   pa3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpa3_1  sp   pa3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpa3_2  sp   pa3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpa3_3  sp   pa3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpa3_4  sp   pa3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpa3_5  sp   pa3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpa3_6  sp   pa3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpa3_7  sp   pa3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* side p, bit 4
-Xp4_0   sp   d4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp4_1   sp   d4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp4_2   sp   d4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp4_3   sp   d4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp4_4   sp   d4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp4_5   sp   d4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp4_6   sp   d4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp4_7   sp   d4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp4_8   sp   d4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp4_9   sp   d4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp4_10  sp   d4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp4_11  sp   d4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp4_12  sp   d4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp4_13  sp   d4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp4_14  sp   d4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xp4_15  sp   d4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* side p, group b, bit 0
+Xpb0_0  sp   pb0   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* side n, bit 0
-Xn0_0   sn   d0    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* side p, group b, bit 1
+Xpb1_0  sp   pb1   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpb1_1  sp   pb1   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* side n, bit 1
-Xn1_0   sn   d1    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn1_1   sn   d1    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* side p, group b, bit 2
+Xpb2_0  sp   pb2   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpb2_1  sp   pb2   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpb2_2  sp   pb2   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpb2_3  sp   pb2   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* side n, bit 2
-Xn2_0   sn   d2    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn2_1   sn   d2    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn2_2   sn   d2    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn2_3   sn   d2    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* side p, group b, bit 3
+Xpb3_0  sp   pb3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpb3_1  sp   pb3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpb3_2  sp   pb3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpb3_3  sp   pb3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpb3_4  sp   pb3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpb3_5  sp   pb3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpb3_6  sp   pb3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpb3_7  sp   pb3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* side n, bit 3
-Xn3_0   sn   d3    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn3_1   sn   d3    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn3_2   sn   d3    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn3_3   sn   d3    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn3_4   sn   d3    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn3_5   sn   d3    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn3_6   sn   d3    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn3_7   sn   d3    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* side p, extra unit
+Xpx     sp   px    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* side n, bit 4
-Xn4_0   sn   b4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn4_1   sn   b4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn4_2   sn   b4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn4_3   sn   b4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn4_4   sn   b4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn4_5   sn   b4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn4_6   sn   b4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn4_7   sn   b4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn4_8   sn   b4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn4_9   sn   b4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn4_10  sn   b4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn4_11  sn   b4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn4_12  sn   b4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn4_13  sn   b4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn4_14  sn   b4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xn4_15  sn   b4    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* side n, group a, bit 0
+Xna0_0  sn   na0   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* side n, group a, bit 1
+Xna1_0  sn   na1   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xna1_1  sn   na1   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* side n, group a, bit 2
+Xna2_0  sn   na2   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xna2_1  sn   na2   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xna2_2  sn   na2   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xna2_3  sn   na2   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* side n, group a, bit 3
+Xna3_0  sn   na3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xna3_1  sn   na3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xna3_2  sn   na3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xna3_3  sn   na3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xna3_4  sn   na3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xna3_5  sn   na3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xna3_6  sn   na3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xna3_7  sn   na3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* side n, group b, bit 0
+Xnb0_0  sn   nb0   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* side n, group b, bit 1
+Xnb1_0  sn   nb1   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xnb1_1  sn   nb1   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* side n, group b, bit 2
+Xnb2_0  sn   nb2   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xnb2_1  sn   nb2   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xnb2_2  sn   nb2   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xnb2_3  sn   nb2   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* side n, group b, bit 3
+Xnb3_0  sn   nb3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xnb3_1  sn   nb3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xnb3_2  sn   nb3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xnb3_3  sn   nb3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xnb3_4  sn   nb3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xnb3_5  sn   nb3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xnb3_6  sn   nb3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xnb3_7  sn   nb3   tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* side n, extra unit
+Xnx     sn   nx    tl   vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * ---------------------------------------------------------------------------
 * Second stage
