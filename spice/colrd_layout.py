@@ -143,6 +143,7 @@ PAIRS = [("Xpa1", "Xpa2"), ("Xpb1", "Xpb2"), ("Xm1", "Xm2"), ("Xneut1", "Xneut2"
          ("Xop2n", "Xon2n"), ("Xop2p", "Xon2p")]
 SELF = {"Xtail1", "Xtail2", "Xsaebn", "Xsaebp", "Xpa3", "Xpb3"}
 MIRROR = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS} | {name: name for name in SELF}
+UNIT = re.compile(r"X([pn])([ab]\d+_\d+|x)")
 
 
 def mirrored(name):
@@ -150,9 +151,9 @@ def mirrored(name):
         return name
     if name in MIRROR:
         return MIRROR[name]
-    match = re.fullmatch(r"X([pn])(\d+)_(\d+)", name)
+    match = UNIT.fullmatch(name)
     if match:
-        return f"X{'n' if match.group(1) == 'p' else 'p'}{match.group(2)}_{match.group(3)}"
+        return f"X{'n' if match.group(1) == 'p' else 'p'}{match.group(2)}"
     match = re.fullmatch(r"X([bd])(\d)([np])", name)
     if match:
         return f"X{'d' if match.group(1) == 'b' else 'b'}{match.group(2)}{match.group(3)}"
@@ -313,6 +314,7 @@ class Device:
 # Rows of devices with their tracks
 # ---------------------------------------------------------------------------
 MIN_LENGTH = 720              # a 0.2 um wire of 0.144 um2
+MIN_STRIP = 600               # a Metal1 strip of 0.09 um2
 DRIVER_FINGER = 1200
 
 
@@ -351,10 +353,12 @@ class Row:
     """
 
     def __init__(self, name, blocks, gate_up, gate_specs, sd_specs, over=False, shared=None, space=420,
-                 shared_gate=None):
+                 shared_gate=None, internal=()):
         self.name, self.blocks, self.gate_up = name, blocks, gate_up
         self.gate_specs, self.sd_specs, self.over, self.shared, self.space = gate_specs, sd_specs, over, shared, space
         self.shared_gate = shared_gate
+        self.internal = set(internal)   # series nodes left on their own strip
+        self.rail = None                # a tie whose track takes the supply strips
         self.devices = []
 
     def names(self):
@@ -455,11 +459,20 @@ class Row:
                 if not track.near(net, centre):
                     sheet.via(1, centre, track.y, net)
                     track.add(net, centre)
+            tracks = self.sd_tracks + ([self.rail.track] if self.rail else [])
             for x, low, high, net in device.strips:
-                track = self.track(self.sd_tracks, net, x)
+                if net in self.internal and not any(net in track.nets for track in tracks):
+                    end = low if self.gate_up else high
+                    short = MIN_STRIP - (high - low)
+                    if short > 0:
+                        sheet.box("metal1", x - M1_WIRE // 2, end, x + M1_WIRE // 2, end - sign * short, net)
+                    continue
+                track = self.track(tracks, net, x)
                 if not self.over:
                     end = low if self.gate_up else high
                     sheet.box("metal1", x - M1_WIRE // 2, end, x + M1_WIRE // 2, track.y, net)
+                if self.rail and track is self.rail.track:
+                    continue   # the strip meets the tie's own Metal1
                 if not track.near(net, x):
                     sheet.via(1, x, track.y, net)
                     track.add(net, x)
@@ -501,14 +514,20 @@ SECOND_NODE = SAE_TRUNK + 630
 class Trunk:
     """A vertical wire of one net on Metal3, or on Metal5 over a via stack, joined to the tracks that it hooks."""
 
-    def __init__(self, net, hooks, prefer, ends=(), fixed=False, metal=3):
+    def __init__(self, net, hooks, prefer, ends=(), fixed=False, metal=3, driver=False, static=False, lands=()):
         self.net, self.hooks, self.prefer, self.ends, self.fixed = net, hooks, prefer, list(ends), fixed
-        self.metal = metal
+        self.metal, self.driver, self.static, self.lands = metal, driver, static or driver, list(lands)
         self.x = prefer if fixed else None
 
     def span(self):
-        ys = [track.y for track in self.hooks] + self.ends
+        ys = [track.y for track in self.hooks] + self.ends + self.lands
         return min(ys) - CAP, max(ys) + CAP
+
+    def footprint(self):
+        """Heights where the trunk has Metal3: all its span, or on Metal5 its via stacks alone."""
+        if self.metal == 3:
+            return [self.span()]
+        return [(y - MIN_LENGTH // 2, y + MIN_LENGTH // 2) for y in [track.y for track in self.hooks] + self.lands]
 
 
 def fits_track(track, net, x):
@@ -524,24 +543,29 @@ def fits_track(track, net, x):
     return True
 
 
+def clash(trunk, other):
+    """Whether two trunks in one column meet. Two trunks of nets that hold still while the
+    amplifier decides may cross on Metal3 and Metal5, away from the Metal5 trunk's via stacks."""
+    if trunk.static and other.static and trunk.metal != other.metal:
+        pairs = [(p, q) for p in trunk.footprint() for q in other.footprint()]
+    else:
+        pairs = [(trunk.span(), other.span())]
+    return any(a < d + SPACE2 and b > c - SPACE2 for (a, b), (c, d) in pairs)
+
+
 def fits_column(trunk, x, placed):
-    low, high = trunk.span()
     for other in placed:
-        if other.x is None or other is trunk:
+        if other.x is None or other is trunk or abs(other.x - x) >= PITCH:
             continue
-        a, b = other.span()
-        if abs(other.x - x) < PITCH and a < high + SPACE2 and b > low - SPACE2:
-            if other.net != trunk.net or abs(other.x - x) > 0:
-                return False
+        if (other.net != trunk.net or other.x != x) and clash(trunk, other):
+            return False
     return True
 
 
 def why(trunk, x, placed):
     blocked = [f"track at y = {track.y / 1000:.2f}" for track in trunk.hooks if not fits_track(track, trunk.net, x)]
-    low, high = trunk.span()
     blocked += [f"the {other.net} trunk at x = {other.x / 1000:.2f}" for other in placed
-                if other.x is not None and other is not trunk and abs(other.x - x) < PITCH
-                and other.span()[0] < high + SPACE2 and other.span()[1] > low - SPACE2]
+                if other.x is not None and other is not trunk and abs(other.x - x) < PITCH and clash(trunk, other)]
     return "; ".join(blocked) or "its partner is blocked"
 
 
@@ -555,6 +579,8 @@ def assign(trunks, groups, limit=120, grain=70):
             x = first.prefer + offset
             xs = [x] + ([-x] if len(group) == 2 else [])
             if len(group) == 2 and (x > 0) != (first.prefer > 0):
+                continue
+            if abs(x) > STRAP_VDD - PITCH:
                 continue
             if all(fits_column(trunk, where, placed) and all(fits_track(track, trunk.net, where) for track in trunk.hooks)
                    for trunk, where in zip(group, xs)):
@@ -575,9 +601,10 @@ def draw_trunks(sheet, trunks):
         sheet.vwire(METALS[trunk.metal - 1], trunk.x, low, high, trunk.net)
         for track in trunk.hooks:
             sheet.via(2, trunk.x, track.y, trunk.net)
+        for y in [track.y for track in trunk.hooks] + trunk.lands:
             for metal in range(3, trunk.metal):
-                sheet.via(metal, trunk.x, track.y, trunk.net, upright=True)
-                sheet.vwire(METALS[metal - 1], trunk.x, track.y - MIN_LENGTH // 2, track.y + MIN_LENGTH // 2, trunk.net)
+                sheet.via(metal, trunk.x, y, trunk.net, upright=True)
+                sheet.vwire(METALS[metal - 1], trunk.x, y - MIN_LENGTH // 2, y + MIN_LENGTH // 2, trunk.net)
 
 
 def draw_tracks(sheet, tracks, where):
@@ -618,19 +645,15 @@ def quad_count(instance):
     fail(f"{instance.name}: no quad split of w = {instance.w} nm leaves fingers on the 10 nm grid")
 
 
-def _bit(name):
-    match = re.fullmatch(r"X[pn](\d+)_\d+", name)
-    return int(match.group(1)) if match else -1
-
-
-def unit_rows(instances, rows):
+def unit_rows(instances, rows, columns):
     """Right half (side n) of the tail-half rows, from the centre outward.
 
-    The units sit between the fingers of Xhn, and each bit's units are spread over the rows
-    about the middle, so that every bit shares the centroid of the tail half.
+    The units sit between the fingers of Xhn, each near the column of its gate's trunk, and each
+    gate's units are spread over the rows in pairs about the middle row, so that every group and
+    every bit shares the centroid of the tail half.
     """
     half = instances["Xhn"]
-    units = [name for name in instances if re.fullmatch(r"Xn\d+_\d+", name)] + ["Xdum", "Xhalfd"]
+    units = sorted(name for name in instances if UNIT.fullmatch(name) and name.startswith("Xn")) + ["Xdum", "Xhalfd"]
     for name in units:
         unit = instances[name]
         if (unit.pin("d"), unit.pin("s"), unit.w * half.ng) != (half.pin("d"), half.pin("s"), half.w):
@@ -647,16 +670,19 @@ def unit_rows(instances, rows):
     slots = [round(size * len(units) / total) for size in sizes]
     slots[rows // 2] += len(units) - sum(slots)
     groups = {}
-    for name in sorted(units):
-        groups.setdefault(_bit(name), []).append(name)
+    for name in units:
+        groups.setdefault(instances[name].pin("g"), []).append(name)
     placed = [[] for _ in range(rows)]
     for _, members in sorted(groups.items(), key=lambda item: (-len(item[1]), item[0])):
+        held = [0] * (rows // 2)
         while len(members) >= 2:
             room = [(min(slots[a] - len(placed[a]), slots[rows - 1 - a] - len(placed[rows - 1 - a])), a)
                     for a in range(rows // 2)]
-            best, first = max(room)
-            if best <= 0:
+            room = [(-held[a], free, a) for free, a in room if free > 0]
+            if not room:
                 break
+            first = max(room)[2]
+            held[first] += 1
             placed[first].append(members.pop(0))
             placed[rows - 1 - first].append(members.pop(0))
         for name in members:
@@ -665,13 +691,28 @@ def unit_rows(instances, rows):
             if target is None:
                 fail("the tail-half rows have no room left for the units")
             placed[target].append(name)
+
+    # The units keep their columns' order along the row, each with a finger of Xhn on either side,
+    # as near their columns as that allows.
+    pitch = tail_pitch(instances)
     result = []
     for size, names in zip(sizes, placed):
-        positions = sorted({1 + round(k * (size - 1) / len(names)) for k in range(len(names))}) if names else []
-        if len(positions) != len(names) or (positions and positions[-1] >= size):
-            fail("two units fell on one finger of a tail-half row")
-        queue = sorted(names, key=lambda name: (_bit(name), name))
-        result.append([Finger(queue.pop(0) if slot in positions else "Xhn", bool(slot % 2)) for slot in range(size)])
+        names = sorted(names, key=lambda name: (columns[instances[name].pin("g")], name))
+        wants = [columns[instances[name].pin("g")] / pitch - 0.5 for name in names]
+        best = {}   # (unit, slot): least total distance of the units up to it, with it at slot
+        for index, want in enumerate(wants):
+            for slot in range(2 * index, size - 2 * (len(names) - 1 - index)):
+                before = min((best[index - 1, earlier] for earlier in range(slot - 1)
+                              if (index - 1, earlier) in best), default=None) if index else 0
+                if before is not None:
+                    best[index, slot] = before + abs(slot - want)
+        if names and not any((len(names) - 1, slot) in best for slot in range(size)):
+            fail(f"the tail-half row of {size} fingers has no room for {len(names)} units")
+        taken, last = {}, size + 1
+        for index in reversed(range(len(names))):
+            slot = min((slot for slot in range(last - 1) if (index, slot) in best), key=lambda slot: best[index, slot])
+            taken[slot], last = names[index], slot
+        result.append([Finger(taken.get(slot, "Xhn"), bool(slot % 2)) for slot in range(size)])
     held = sum(1 for row in result for finger in row if finger.name == "Xhn")
     if held != half.ng:
         fail(f"the tail-half rows hold {held} fingers of Xhn, the schematic {half.ng}")
@@ -795,41 +836,228 @@ def sa_rows(instances):
     return rows
 
 
-def tail_rows(instances):
+def tail_rows(instances, columns):
+    """The tail-half rows, their units' gate nets sharing tracks wherever their spans stay apart."""
     rows = []
-    units = sum(1 for name in instances if re.fullmatch(r"Xn\d+_\d+", name)) + 2
+    units = sum(1 for name in instances if UNIT.fullmatch(name) and name.startswith("Xn")) + 2
     count = math.ceil((instances["Xhn"].ng + units) / widest_tail(instances))
-    for index, fingers in enumerate(unit_rows(instances, count)):
-        pairs = []
-        for finger in fingers:
+    pitch = tail_pitch(instances)
+    for index, fingers in enumerate(unit_rows(instances, count, columns)):
+        spans, partners = {}, {}
+        for slot, finger in enumerate(fingers):
+            if finger.name == "Xhn":
+                continue
             gate = instances[finger.name].pin("g")
             partner = instances[mirrored(finger.name)].pin("g")
-            spec = f"{gate}*" if gate == partner else f"{partner} {gate}"
-            if spec not in pairs:
-                pairs.append(spec)
-        pairs.sort(key=lambda spec: (not spec.endswith("*"), spec))
+            x = pitch * (2 * slot + 1) // 2
+            low, high = spans.get(gate, (columns[gate], columns[gate]))
+            spans[gate] = (min(low, x), max(high, x))
+            partners.setdefault(gate, set()).add(partner)
+        tracks = []
+        for gate in sorted(spans, key=lambda gate: spans[gate]):
+            low = spans[gate][0] - CAP - SPACE2
+            track = next((track for track in tracks if spans[track[-1]][1] + CAP < low), None)
+            if track is None:
+                track = []
+                tracks.append(track)
+            track.append(gate)
+        specs = ["vdd*"] + [" ".join(net for gate in track for net in sorted(partners[gate]) + [gate])
+                            for track in tracks]
         upper = index % 2 == 0
-        rows.append(Row(f"tail{index}", [(fingers, "Xhn", 0, True)], upper, pairs,
+        rows.append(Row(f"tail{index}", [(fingers, "Xhn", 0, True)], upper, specs,
                         ["sp sn", "tl*"], shared=None if upper else rows[-1]))
     return rows
+
+
+def tail_pitch(instances):
+    half = instances["Xhn"]
+    finger = half.w // half.ng
+    width = {count: pcell("nmos", w=um(finger * count), l=um(half.l), ng=str(count)).bbox_per_layer(
+        LAYER["activ"]).width() for count in (2, 4)}
+    return (width[4] - width[2]) // 2
 
 
 def widest_tail(instances):
     """Fingers on each side of a tail-half row that fit between the supply straps."""
     half = instances["Xhn"]
     finger = half.w // half.ng
-    width = {count: pcell("nmos", w=um(finger * count), l=um(half.l), ng=str(count)).bbox_per_layer(
-        LAYER["activ"]).width() for count in (2, 4)}
-    pitch = (width[4] - width[2]) // 2
-    ends = width[2] - 2 * pitch
+    width = pcell("nmos", w=um(finger * 2), l=um(half.l), ng="2").bbox_per_layer(LAYER["activ"]).width()
+    pitch = tail_pitch(instances)
+    ends = width - 2 * pitch
     return (2 * (STRAP_VDD - 600) - ends) // (2 * pitch)
+
+
+# ---------------------------------------------------------------------------
+# Unit gates
+# ---------------------------------------------------------------------------
+# Two pairs of rows between the first stage's tie and the tail halves. Slots run from the centre
+# outward, each with side n's gate on the right and side p's gate of the same group and bit in the
+# mirrored slot on the left, and the units sit under their gate's output trunk. Each bit's two
+# gates stay side by side, because their input shares a track with the other bits'. Finger
+# limits in nm.
+GATE_PAIRS = [
+    # slots                                                         PMOS  NMOS
+    ([("a", 1), ("b", 1), ("a", 3), ("b", 3), ("a", 2), ("b", 2)],  2400, 1200),
+    ([("a", 0), ("b", 0), ("x", 0)],                                 600,  600),
+]
+SLOT_GAP = 300
+
+
+class Gate:
+    """One unit gate: its NMOS and PMOS and the net that they drive."""
+
+    def __init__(self, instances, side, group, bit):
+        prefix = f"X{side}x" if group == "x" else f"X{side}{group}{bit}"
+        self.devices = {kind: sorted(name for name in instances if re.fullmatch(re.escape(prefix) + kind + r"\d?", name))
+                        for kind in "np"}
+        if not all(self.devices.values()):
+            fail(f"spice/sa.spice holds no gate {prefix}")
+        ends = {kind: {instances[name].pin(pin) for name in names for pin in "ds"}
+                for kind, names in self.devices.items()}
+        output = ends["n"] & ends["p"]
+        if len(output) != 1:
+            fail(f"the gate {prefix} has no one output")
+        self.output = output.pop()
+        self.inputs = {instances[name].pin("g") for name in self.devices["n"]}
+
+    def series(self, instances, kind):
+        names = self.devices[kind]
+        return len(names) == 2 and len({instances[name].pin(pin) for name in names for pin in "ds"}) == 3
+
+    def fingers(self, instances, limits):
+        """Each kind's fingers and the series node between its two devices, if any. Every device
+        takes the same number of fingers, and both kinds take their inputs in one order, so that
+        the NMOS and PMOS fingers of one input stand at one x."""
+        count = max(math.ceil(instances[name].w / limits[kind]) for kind, names in self.devices.items() for name in names)
+        result, order = {}, None
+        for kind in sorted(self.devices, key=lambda kind: not self.series(instances, kind)):
+            names = self.devices[kind]
+            rail = instances[names[0]].pin("b")
+            if len(names) == 1:
+                result[kind] = chain(instances, rail, names * count), None
+                continue
+            if len({instances[name].w for name in names}) != 1:
+                fail(f"{names} differ in width and cannot share one PCell")
+            first, second = names
+            if self.series(instances, kind):
+                if rail not in (instances[first].pin("d"), instances[first].pin("s")):
+                    first, second = second, first
+                middle = ({instances[first].pin("d"), instances[first].pin("s")} - {rail}).pop()
+                start = rail
+            else:
+                if order and instances[first].pin("g") != order[0]:
+                    first, second = second, first
+                start, middle = self.output, None
+            order = order or [instances[first].pin("g"), instances[second].pin("g")]
+            result[kind] = chain(instances, start, ([first, second, second, first] * count)[:2 * count]), middle
+        return result
+
+
+class GateRow(Row):
+    """A row of unit gates whose devices are placed by the slots of their pair."""
+
+    def __init__(self, name, devices, gate_up, gate_specs, sd_specs, shared_gate=None, internal=()):
+        super().__init__(name, [], gate_up, gate_specs, sd_specs, shared_gate=shared_gate, internal=internal)
+        self.devices = devices
+
+    def names(self):
+        for device in self.devices:
+            for finger in device.fingers:
+                yield finger.name
+
+
+def gate_device(instances, fingers):
+    name = fingers[0].name
+    count = sum(1 for finger in fingers if finger.name == name)
+    width = instances[name].w / count
+    if abs(width - round(width / 10) * 10) > 0.01:
+        fail(f"{name}: {count} fingers of {instances[name].w} nm in all leave a finger off the 10 nm grid")
+    return Device(fingers, round(width / 10) * 10, instances[name].l, instances[name].pcell)
+
+
+def output_column(low, high, previous, blocked):
+    """The output trunk's x in a slot: nearest the slot's middle, clear of blocked columns and of
+    the slot before."""
+    centre = (low + high) // 2 // 10 * 10
+    for step in range(0, high - low, 10):
+        for x in (centre - step, centre + step):
+            if low + 150 <= x <= high - 150 and x >= previous + 500 and not any(a < x < b for a, b in blocked):
+                return x
+    return None
+
+
+def gate_rows(instances, blocked, ties=()):
+    """The unit gates' pairs of rows, top first, with the output column of each of the right
+    side's gates, the output of its partner on the left and the span of the gates that take each
+    of the right side's inputs. A row named in ties, as (pair, place), takes its supply from the
+    tie that it faces."""
+    items, columns, partners, spans = [], {}, {}, {}
+    blocked = list(blocked)
+    for index, (slots, p_limit, n_limit) in enumerate(GATE_PAIRS):
+        limits = {"p": p_limit, "n": n_limit}
+        devices = {"n": [], "p": []}
+        middles = {"n": set(), "p": set()}
+        tracked = {"n": set(), "p": set()}
+        outputs, inputs = [], {-1: [], 1: []}
+        x, previous, reach = SLOT_GAP // 2, -1000, {}
+        for group, bit in slots:
+            gates = {side: Gate(instances, name, group, bit) for side, name in ((-1, "p"), (1, "n"))}
+            made = {}
+            for side, gate in gates.items():
+                for kind, (fingers, middle) in gate.fingers(instances, limits).items():
+                    made[kind, side] = gate_device(instances, fingers)
+                    if middle:
+                        middles[kind].add(middle)
+                        strips = [net for finger in fingers for net in finger.nets(instances)[::2]]
+                        if strips.count(middle) > 2:
+                            tracked[kind].add(middle)
+            width = max(device.size[0] for device in made.values())
+            # A slot with no free column moves outward.
+            column = None
+            while column is None:
+                column = output_column(x, x + width, previous, blocked)
+                if column is None:
+                    x += 10
+                if x + width > STRAP_VDD - 600:
+                    fail(f"no column for the output of {gates[1].output} beside the unit gates before it")
+            for (kind, side), device in made.items():
+                inset = x + (width - device.size[0]) // 2
+                device.x = inset if side > 0 else -inset - device.size[0]
+                devices[kind].append(device)
+            previous = columns[gates[1].output] = column
+            blocked.append((column - PITCH, column + PITCH))
+            partners[gates[1].output] = gates[-1].output
+            outputs += [gates[-1].output, gates[1].output]
+            for side, gate in gates.items():
+                inputs[side].append(gate.inputs)
+            for net in gates[1].inputs:
+                low, high = reach.get(net, (x, x + width))
+                reach[net] = (min(low, x), max(high, x + width))
+            x += width + SLOT_GAP
+
+        # Gate tracks: the input that every gate of a side takes, and one track for the rest, whose
+        # gates sit side by side.
+        common = set.intersection(*inputs[-1]) | set.intersection(*inputs[1])
+        rest = set.union(*inputs[-1], *inputs[1]) - common
+        gate_specs = [" ".join(sorted(rest)), " ".join(sorted(common))] if rest else [" ".join(sorted(common))]
+        kinds = ("n", "p") if index % 2 == 0 else ("p", "n")
+        rows = []
+        for place, kind in enumerate(kinds):
+            rail = [] if (index, place) in ties else ["vss*" if kind == "n" else "vdd*"]
+            sd_specs = [" ".join(outputs)] + ([" ".join(sorted(tracked[kind]))] if tracked[kind] else []) + rail
+            rows.append(GateRow(f"gates{index}_{kind}", devices[kind], place == 1, gate_specs, sd_specs,
+                                shared_gate=rows[0] if place else None, internal=middles[kind]))
+        items.append(rows)
+        for net, (low, high) in reach.items():
+            spans[net] = (min(low, spans.get(net, (low, high))[0]), max(high, spans.get(net, (low, high))[1]))
+    return items, columns, partners, spans
 
 
 def driver_rows(instances, zone):
     """Trim and half-step inverters beside the first stage, in pairs of rows: PMOS above, NMOS
     below, one gate channel between them. Each pair fills the zone between the first stage's
     straps and the amplifier's edge."""
-    right = ["Xd0", "Xd1", "Xd2", "Xd3", "Xb4", "Xtmb"]
+    right = ["Xb0", "Xb1", "Xb2", "Xb3", "Xd4", "Xtmb"]
     for name in right:
         if f"{name}n" not in instances or f"{name}p" not in instances:
             fail(f"the trim drivers of the plan ({name}n, {name}p) are not in the schematic")
@@ -954,7 +1182,7 @@ def place_drivers(sheet, pairs, zone, taps, levels, instances, heights):
                 fail("the trim drivers do not fit beside the first stage")
             if max(device.top for device in n_row.devices) > reach:
                 continue
-            hooks = [p_row.sd_tracks[0].y, n_row.sd_tracks[0].y]
+            hooks = [p_row.sd_tracks[0].y, n_row.sd_tracks[0].y, p_row.gate_tracks[0].y]
             if any(abs(hook - level) < STUB_CLEAR for hook in hooks for level in edge_links):
                 continue
             break
@@ -1015,10 +1243,11 @@ STRAP_VDD   = STRAP_VSS - 420
 EDGE        = STRAP_VSS + 420
 
 
-def build_sa(instances):
+def build_sa(instances, avoid=(), probe=False):
+    """The amplifier. With probe, only the columns where the drivers' trunks pass the unit gates
+    and the tails, found with the unit gates' own trunks left out; avoid keeps those columns free."""
     sheet = Sheet("sa")
     upper = sa_rows(instances)
-    tails = tail_rows(instances)
 
     def count(rows, counts):
         for row in rows:
@@ -1026,9 +1255,9 @@ def build_sa(instances):
                 counts[name] = counts.get(name, 0) + 1
         return counts
 
-    # first stage, then the drivers in the zone beside it
-    counts = count(upper + tails, {})
-    for row in upper + tails:
+    # first stage, then the unit gates and tail halves below it and the drivers in the zone beside it
+    counts = count(upper, {})
+    for row in upper:
         row.build(counts, instances)
     twin, reset = next(row for row in upper if row.name == "source_reset").devices
     reset.x = max(device.right for row in upper if row.name != "source_reset" for device in row.devices)
@@ -1041,7 +1270,29 @@ def build_sa(instances):
     pairs = driver_rows(instances, zone)
     drivers = [row for pair in pairs for row in pair]
     count(drivers, counts)
-    rows = upper + tails + drivers
+    for row in drivers:
+        row.build(counts, instances)
+    for p_row, n_row in pairs:
+        align_drivers(n_row, p_row, zone[0])
+
+    # The unit gates' outputs keep 1.26 um from the tail node's and the pair sources' trunks, and
+    # clear of the first stage's straps and of the drivers' trunks that pass them. At 0.42 um from
+    # the sn trunk, group b's bit 2 took 1.1 fF from it and its steps at tt were 1.7 mV (extracted
+    # trimdac).
+    source_trunk = core_vdd - 630
+    blocked = [(-3 * PITCH, 3 * PITCH), (source_trunk - 3 * PITCH, core_vss + PITCH), (STRAP_VDD - PITCH, 10 ** 6)]
+    blocked += [(abs(x) - PITCH, abs(x) + PITCH) for x in avoid]
+    # The first pair's NMOS faces the first stage's tie, both pairs' PMOS the tie between them and
+    # the second pair's NMOS the tie over the tails, so their supply strips run to those ties' tracks.
+    faced = {(0, 0): 1, (0, 1): 3, (1, 0): 3, (1, 1): 2}
+    gate_pairs, columns, partners, spans = gate_rows(instances, blocked, ties=faced)
+    gates = [row for rows in gate_pairs for row in rows]
+    columns["vss"] = STRAP_VDD     # the dummies at the rows' ends, their gates tied at the strap
+    tails = tail_rows(instances, columns)
+    count(gates + tails, counts)
+    for row in tails:
+        row.build(counts, instances)
+    rows = upper + gates + tails + drivers
     placed = {name for name in counts if not name.startswith("dummy")}
     missing = sorted(set(instances) - placed)
     unknown = sorted(placed - set(instances))
@@ -1049,31 +1300,36 @@ def build_sa(instances):
         fail(f"the placement leaves out instances of spice/sa.spice: {', '.join(missing)}")
     if unknown:
         fail(f"the placement names instances that spice/sa.spice lacks: {', '.join(unknown)}")
-    for row in drivers:
-        row.build(counts, instances)
-    for p_row, n_row in pairs:
-        align_drivers(n_row, p_row, zone[0])
 
     # rows and ties, from the input side down
     half = max(device.right for row in rows for device in row.devices)
     if half + 600 > STRAP_VDD:
         fail(f"the amplifier is {2 * half / 1000:.2f} um wide, more than its supply straps allow")
-    # The crossing inputs pass over the head tie and below it, so the first stage starts below
-    # them. The tie under the tails is left out while the tie above them reaches every tail finger.
+    # The crossing inputs pass over the head tie and below it, so the first stage starts below them.
     taps = [Taps("ntap1", "vdd", -half, half), Taps("ptap1", "vss", -half, half),
-            Taps("ptap1", "vss", -half, half)]
-    order = [taps[0]] + upper + [taps[1]] + tails
+            Taps("ptap1", "vss", -half, half), Taps("ntap1", "vdd", -half, half)]
+    for (pair, place), tie in faced.items():
+        gate_pairs[pair][place].rail = taps[tie]
+    order = [taps[0]] + upper + [taps[1]] + gate_pairs[0] + [taps[3]] + gate_pairs[1] + [taps[2]] + tails
     top = 0
     heights = crossing_heights(sum(len(nets) for nets in crossings(pairs)), top)
+
+    # A driver's output runs straight down to the unit gates that stand beside the first stage.
+    # One whose gates stand under the first stage reaches them on Metal4 over the first stage's
+    # tie, one height for each such input of a side, the outermost gates' lowest, and the gates
+    # start below the last of them.
+    inner = sorted((net for net in spans if spans[net][1] < zone[0]), key=lambda net: sum(spans[net]))
+    first = gate_pairs[0][0]
+    reach = PITCH * (len(inner) - 1) + STUB_CLEAR + FIRST_SD_TRACK - first.extents()[2] - taps[1].height // 2
+    first.space = max(first.space, reach)
     stack(Draft(), order, instances)
     head = upper[0]
     head.space = max(head.space, taps[0].bottom - min(heights) + PITCH - CAP)
     stack(Draft(), order, instances)
-    if taps[1].bottom - min(device.bottom for row in tails for device in row.devices) > LATCH_UP_REACH:
-        order.append(taps[2])
-    else:
-        taps.pop()
+    if taps[2].bottom - min(device.bottom for row in tails for device in row.devices) > LATCH_UP_REACH:
+        fail("the tail halves reach further from the tie over them than LU.b allows")
     bottom = stack(sheet, order, instances) - 420
+    joins = {net: taps[1].y - PITCH * index for index, net in enumerate(inner)}
     named = {row.name: row for row in rows}
     levels = core_levels(named)
     zoned = place_drivers(sheet, pairs, zone, taps, levels, instances, heights)
@@ -1083,8 +1339,13 @@ def build_sa(instances):
 
     # trunks
     trunks, groups, links = sa_trunks(named, instances, taps, top, bottom, levels, zoned, islands,
-                                      (core_vdd, core_vss))
+                                      (core_vdd, core_vss), {} if probe else partners, columns, spans, joins)
     assign(trunks, groups)
+    if probe:
+        LAYOUT.delete_cell(sheet.cell.cell_index())
+        floor = min([taps[1].bottom] + list(joins.values())) - CAP
+        return sorted({trunk.x for trunk in trunks if trunk.driver and (
+            any(track.y < floor for track in trunk.hooks) or trunk.metal == 3 and trunk.span()[0] < floor)})
     draw_trunks(sheet, trunks)
     for trunk in trunks:
         if trunk.metal == 5 and trunk.net in ("inp", "inn"):
@@ -1102,6 +1363,7 @@ def build_sa(instances):
 
     # wells and implants
     wells(sheet, [taps[0]] + upper[:4], core_half)
+    wells(sheet, [gate_pairs[0][1], taps[3], gate_pairs[1][0]], half)
     sheet.box("nwell", -half - 400, taps[0].bottom - 400, half + 400, taps[0].top + 400)
     zone_wells(sheet, zoned, core_half, taps[0].top + 400)
     return sheet, order, top, bottom, trunks, links
@@ -1121,7 +1383,8 @@ def wells(sheet, items, half):
             sheet.box("psd", left - 180, low - 300, right + 180, high + 300)
 
 
-def sa_trunks(rows, instances, taps, top, bottom, levels, zoned, islands, core_straps):
+def sa_trunks(rows, instances, taps, top, bottom, levels, zoned, islands, core_straps, partners, columns, spans,
+              joins):
     trunks, groups, links = [], [], []
 
     def g(row, index):
@@ -1141,14 +1404,16 @@ def sa_trunks(rows, instances, taps, top, bottom, levels, zoned, islands, core_s
         trunks.extend(group)
         groups.append(list(group))
 
-    # Supply straps: the first stage's own at its edge, the outer ones for the tails, the drivers
-    # and the ties. The first stage's tracks stop at its straps, clear of the drivers beside it.
-    # Its straps run on past the tails, where they screen the pair sources from the trim inputs.
+    # Supply straps: the first stage's own at its edge, the outer ones for the unit gates, the tails,
+    # the drivers and the ties. The first stage's tracks stop at its straps, clear of the drivers
+    # beside it. Its straps run on past the tails, where they screen the pair sources from the trim
+    # inputs.
     tails = [r for r in rows if r.startswith("tail")]
     drivers = [r for r in rows if r.startswith("drivers")]
-    core = [r for r in rows if r not in tails + drivers]
+    unit_gates = [r for r in rows if r.startswith("gates")]
+    core = [r for r in rows if r not in tails + drivers + unit_gates]
     core_tracks = [track for name in core for track in rows[name].tracks] + [taps[0].track, taps[1].track]
-    outer_tracks = [track for name in tails + drivers for track in rows[name].tracks]
+    outer_tracks = [track for name in unit_gates + tails + drivers for track in rows[name].tracks]
     outer_tracks += [tap.track for tap in taps + islands]
     straps = [(core_tracks, "vdd", core_straps[0]), (core_tracks, "vss", core_straps[1]),
               (outer_tracks, "vdd", STRAP_VDD), (outer_tracks, "vss", STRAP_VSS)]
@@ -1160,6 +1425,16 @@ def sa_trunks(rows, instances, taps, top, bottom, levels, zoned, islands, core_s
             for track in hooks:
                 track.add(net, side * x)
             trunks.append(Trunk(net, hooks, side * x, ends=[top, bottom], fixed=True))
+
+    # Unit gates' outputs, each in its gate's column down to its units. Beside the first stage
+    # they run on Metal3, screened by its straps, and under it on Metal5.
+    for net, partner in partners.items():
+        for side, name in ((1, net), (-1, partner)):
+            x = columns[net]
+            hooks = carrying(name, unit_gates, "s") + carrying(name, tails)
+            for track in hooks:
+                track.add(name, side * x)
+            trunks.append(Trunk(name, hooks, side * x, fixed=True, metal=3 if x > core_straps[1] else 5, static=True))
 
     # centre trunks
     trunks.append(Trunk("tl", carrying("tl", ["switch"] + [r for r in rows if r.startswith("tail")], "s"), 0, fixed=True))
@@ -1227,17 +1502,21 @@ def sa_trunks(rows, instances, taps, top, bottom, levels, zoned, islands, core_s
     add(*inner)
     add(Trunk("vss", [s("switch", 0), taps[1].track], -840), Trunk("vss", [s("switch", 0), taps[1].track], 840))
 
-    # Trim units and their drivers. The unit gates' trunks run on Metal5, out of reach of the
+    # Trim drivers. Their outputs and the half-step unit's gate run on Metal5, out of reach of the
     # switching Metal3 trunks beside them: on Metal3, sp beside b0 and b1 and sae beside b1 made
     # the two small bits 14 % weak, and every fourth step 3.3 mV at tt (extracted trimdac). Each
-    # inverter's input comes on Metal3, from the amplifier's foot or across the first stage on
-    # Metal4 from the output of its partner on the other side.
-    outputs, inputs, heights = {}, {}, {}
+    # inverter's input comes from the amplifier's foot on Metal5, over the unit gates' Metal3, or
+    # across the first stage on Metal4 from the output of its partner on the other side. An output
+    # that the unit gates under the first stage take ends over its tie, where Metal4 joins it to a
+    # short trunk over those gates.
+    outputs, inputs, heights, mirrored_net = {}, {}, {}, {}
     for p_row, n_row, _, crossing in zoned:
         heights.update(crossing)
         names = [finger.name[:-1] for device in n_row.devices for finger in device.fingers if device.x > 0]
         for name in dict.fromkeys(names):
             pair_out, pair_in = [], []
+            left_net, right_net = (instances[device].pin("d") for device in (mirrored(f"{name}n"), f"{name}n"))
+            mirrored_net[left_net], mirrored_net[right_net] = right_net, left_net
             for device_name in (mirrored(f"{name}n"), f"{name}n"):
                 device = instances[device_name]
                 net, gate = device.pin("d"), device.pin("g")
@@ -1246,14 +1525,34 @@ def sa_trunks(rows, instances, taps, top, bottom, levels, zoned, islands, core_s
                 centre = next((left + right) // 2 for row_device in n_row.devices
                               for left, right, gate_net in row_device.gates if gate_net == gate)
                 hooks = carrying(net, tails) + [n_row.sd_tracks[0], p_row.sd_tracks[0]]
-                outputs[net] = Trunk(net, hooks, round(strip / PITCH) * PITCH,
-                                     ends=[crossing[net]] if net in crossing else [], metal=5)
-                inputs[gate] = Trunk(gate, [p_row.gate_tracks[0]], round(centre / PITCH) * PITCH,
-                                     ends=[crossing[gate]] if gate in crossing else [bottom])
+                ends = [crossing[net]] if net in crossing else []
+                if net in joins or mirrored_net[net] in joins:
+                    ends.append(joins.get(net, joins.get(mirrored_net[net])))
+                elif net in spans or mirrored_net[net] in spans:
+                    hooks += carrying(net, unit_gates)
+                outputs[net] = Trunk(net, hooks, round(strip / PITCH) * PITCH, ends=ends, metal=5, driver=True)
+                if gate in crossing:
+                    inputs[gate] = Trunk(gate, [p_row.gate_tracks[0]], round(centre / PITCH) * PITCH,
+                                         ends=[crossing[gate]], driver=True)
+                else:
+                    inputs[gate] = Trunk(gate, [p_row.gate_tracks[0]], round(centre / PITCH) * PITCH,
+                                         lands=[bottom + MIN_LENGTH // 2], metal=5, driver=True)
                 pair_out.append(outputs[net])
                 pair_in.append(inputs[gate])
             add(*pair_out)
             add(*pair_in)
+
+    # inputs of the unit gates under the first stage
+    for net, y in joins.items():
+        if net not in outputs or mirrored_net.get(net) not in outputs:
+            fail(f"no trim driver on this amplifier's sides gives the unit gates' input {net}")
+        low, high = spans[net]
+        pair = (Trunk(mirrored_net[net], carrying(mirrored_net[net], unit_gates), -(low + high) // 2, ends=[y],
+                      static=True),
+                Trunk(net, carrying(net, unit_gates), (low + high) // 2, ends=[y], static=True))
+        for trunk in pair:
+            add(trunk)
+        links += [(trunk.net, y, [outputs[trunk.net], trunk]) for trunk in pair]
 
     links += [("fn", y_fn, [first[0], second[1]]), ("fp", y_fp, [second[0], first[1]]),
               ("latchp", y_outp, [buffer_in[1], drains[0], gates[1]]),
@@ -1277,7 +1576,7 @@ STATIC_LINES = (STRAP_VSS, STRAP_VSS + EDGE_PITCH, SCREEN_LINE)
 WELL_SPACE = 2450             # precharge PMOS to the amplifier's tie, the wells 2.2 um off its nBuLay (NBL.d)
 INPUT_TRUNK = 1260            # the amplifier's input trunks
 
-# Port B's bitlines pass the upper amplifier on Metal5 at the column edges and carry about 5.5 fF
+# Port B's bitlines pass the upper amplifier on Metal5 at the column edges and carry about 6 fF
 # more wire than port A's. Port A's bitlines make up the difference in open stubs on Metal5 beside
 # the head of the upper amplifier, each between two grounded lines. Unscreened, the stubs took
 # 1.3 fF from port B's edge lines, and the drivers' trunks beside them differ from side to side.
@@ -1285,7 +1584,7 @@ INPUT_TRUNK = 1260            # the amplifier's input trunks
 # one. The length sets the balance (extracted).
 STUB_LINE    = STRAP_VDD
 STUB_SCREENS = (STRAP_VDD - PITCH, STRAP_VSS)
-STUB_LENGTH  = 10700
+STUB_LENGTH  = 12000
 STUB_HOOK    = 1000           # link to the bitline trunk, above the amplifier
 STUB_RISE    = 2500           # stub above its link
 
@@ -1400,7 +1699,8 @@ def build_column():
         sheet.label("metal4", -HALF_WIDTH + 200, y, net)
 
     # amplifiers
-    amplifier, order, sa_top, sa_bottom, sa_trunks_, sa_links = build_sa(SA["instances"])
+    passing = build_sa(SA["instances"], probe=True)
+    amplifier, order, sa_top, sa_bottom, sa_trunks_, sa_links = build_sa(SA["instances"], avoid=passing)
     y_upper = y_amplifier
     sheet.place(amplifier.cell, 0, y_upper)
 
@@ -1428,11 +1728,13 @@ def build_column():
     channel = y_upper + sa_bottom - 600
     trims = [trunk for trunk in sa_trunks_ if trunk.net.startswith("trim") or trunk.net == "tm"]
     trims.sort(key=lambda trunk: trunk.x)
-    left_static = [trunk for trunk in trims if trunk.x < 0][:3]
-    right_static = [trunk for trunk in trims if trunk not in left_static]
+    if len(trims) > 2 * len(STATIC_LINES):
+        fail(f"the upper amplifier's {len(trims)} trim inputs outnumber the lines at the column's edges")
+    # Each edge takes three lines, the innermost line for the innermost trunk. A side with more
+    # trunks than lines sends its inner ones across the channel to the other edge.
     line_of = {}
-    for side, group in ((-1, left_static), (1, right_static)):
-        for trunk, x in zip(sorted(group, key=lambda t: abs(t.x)), STATIC_LINES):
+    for side, group in ((-1, trims[:len(STATIC_LINES)][::-1]), (1, trims[len(STATIC_LINES):])):
+        for trunk, x in zip(group, STATIC_LINES):
             line_of[trunk.net] = side * x
 
     # jogs that do not overlap share a height
