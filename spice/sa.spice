@@ -35,85 +35,119 @@ Xd3p    d3   b3    vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
 Xd4n    d4   b4    vss  vss sg13_lv_nmos w=2.4u  l=0.13u ng=1
 Xd4p    d4   b4    vdd  vdd sg13_lv_pmos w=4.8u  l=0.13u ng=1
 
-* Unit gate drivers. Each gate is scaled with the units that it drives, 0.15u
-* of NMOS and 0.3u of PMOS for every unit through its on path, so every unit
-* gate sees the same source impedance when the tail nodes swing at sae. With
-* bit 1 driven like bit 0, the odd and even steps differed by about 18 %.
+* Decode. The code is decoded by small gates, and every unit group is driven
+* by an inverter of 0.15u of NMOS and 0.3u of PMOS for each unit it drives, so
+* every unit gate sees the same source impedance when the tail nodes swing at
+* sae, whatever the code. With bit 1 driven like bit 0, the odd and even steps
+* differed by about 18 %, and NAND and NOR gates driving the units, whose pull
+* path depends on the code, bent the step at each carry of group b.
 * side n, group a: on for a positive code, else code[3:0]
-Xna0n1  na0  b0    na0s vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
-Xna0n2  na0s d4    vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
-Xna0p1  na0  b0    vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
-Xna0p2  na0  d4    vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
-Xna1n1  na1  b1    na1s vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
-Xna1n2  na1s d4    vss  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
-Xna1p1  na1  b1    vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
-Xna1p2  na1  d4    vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
-Xna2n1  na2  b2    na2s vss sg13_lv_nmos w=1.2u  l=0.13u ng=1
-Xna2n2  na2s d4    vss  vss sg13_lv_nmos w=1.2u  l=0.13u ng=1
-Xna2p1  na2  b2    vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
-Xna2p2  na2  d4    vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
-Xna3n1  na3  b3    na3s vss sg13_lv_nmos w=2.4u  l=0.13u ng=1
-Xna3n2  na3s d4    vss  vss sg13_lv_nmos w=2.4u  l=0.13u ng=1
-Xna3p1  na3  b3    vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
-Xna3p2  na3  d4    vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
+Xma0n1  ma0  d0    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xma0n2  ma0  b4    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xma0p1  ma0s d0    vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xma0p2  ma0  b4    ma0s vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xna0n   na0  ma0   vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xna0p   na0  ma0   vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
+Xma1n1  ma1  d1    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xma1n2  ma1  b4    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xma1p1  ma1s d1    vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xma1p2  ma1  b4    ma1s vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xna1n   na1  ma1   vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xna1p   na1  ma1   vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xma2n1  ma2  d2    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xma2n2  ma2  b4    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xma2p1  ma2s d2    vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xma2p2  ma2  b4    ma2s vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xna2n   na2  ma2   vss  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
+Xna2p   na2  ma2   vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
+Xma3n1  ma3  d3    vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xma3n2  ma3  b4    vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xma3p1  ma3s d3    vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
+Xma3p2  ma3  b4    ma3s vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
+Xna3n   na3  ma3   vss  vss sg13_lv_nmos w=1.2u  l=0.13u ng=1
+Xna3p   na3  ma3   vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
 
 * side n, group b: code[3:0] for a positive code, else off
-Xnb0n1  nb0  b0    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xnb0n2  nb0  d4    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xnb0p1  nb0s b0    vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
-Xnb0p2  nb0  d4    nb0s vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
-Xnb1n1  nb1  b1    vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
-Xnb1n2  nb1  d4    vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
-Xnb1p1  nb1s b1    vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
-Xnb1p2  nb1  d4    nb1s vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
-Xnb2n1  nb2  b2    vss  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
-Xnb2n2  nb2  d4    vss  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
-Xnb2p1  nb2s b2    vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
-Xnb2p2  nb2  d4    nb2s vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
-Xnb3n1  nb3  b3    vss  vss sg13_lv_nmos w=1.2u  l=0.13u ng=1
-Xnb3n2  nb3  d4    vss  vss sg13_lv_nmos w=1.2u  l=0.13u ng=1
-Xnb3p1  nb3s b3    vdd  vdd sg13_lv_pmos w=4.8u  l=0.13u ng=1
-Xnb3p2  nb3  d4    nb3s vdd sg13_lv_pmos w=4.8u  l=0.13u ng=1
+Xmb0n1  mb0  d0    mb0s vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xmb0n2  mb0s b4    vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xmb0p1  mb0  d0    vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
+Xmb0p2  mb0  b4    vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
+Xnb0n   nb0  mb0   vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xnb0p   nb0  mb0   vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
+Xmb1n1  mb1  d1    mb1s vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xmb1n2  mb1s b4    vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xmb1p1  mb1  d1    vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
+Xmb1p2  mb1  b4    vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
+Xnb1n   nb1  mb1   vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xnb1p   nb1  mb1   vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xmb2n1  mb2  d2    mb2s vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xmb2n2  mb2s b4    vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xmb2p1  mb2  d2    vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
+Xmb2p2  mb2  b4    vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
+Xnb2n   nb2  mb2   vss  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
+Xnb2p   nb2  mb2   vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
+Xmb3n1  mb3  d3    mb3s vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
+Xmb3n2  mb3s b4    vss  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
+Xmb3p1  mb3  d3    vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xmb3p2  mb3  b4    vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xnb3n   nb3  mb3   vss  vss sg13_lv_nmos w=1.2u  l=0.13u ng=1
+Xnb3p   nb3  mb3   vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
+
+* side p, group a: the complement of side n's
+Xqa0n1  qa0  b0    qa0s vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xqa0n2  qa0s d4    vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xqa0p1  qa0  b0    vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
+Xqa0p2  qa0  d4    vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
+Xpa0n   pa0  qa0   vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpa0p   pa0  qa0   vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
+Xqa1n1  qa1  b1    qa1s vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xqa1n2  qa1s d4    vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xqa1p1  qa1  b1    vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
+Xqa1p2  qa1  d4    vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
+Xpa1n   pa1  qa1   vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xpa1p   pa1  qa1   vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xqa2n1  qa2  b2    qa2s vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xqa2n2  qa2s d4    vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xqa2p1  qa2  b2    vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
+Xqa2p2  qa2  d4    vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
+Xpa2n   pa2  qa2   vss  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
+Xpa2p   pa2  qa2   vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
+Xqa3n1  qa3  b3    qa3s vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
+Xqa3n2  qa3s d4    vss  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
+Xqa3p1  qa3  b3    vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xqa3p2  qa3  d4    vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xpa3n   pa3  qa3   vss  vss sg13_lv_nmos w=1.2u  l=0.13u ng=1
+Xpa3p   pa3  qa3   vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
+
+* side p, group b
+Xqb0n1  qb0  b0    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xqb0n2  qb0  d4    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xqb0p1  qb0s b0    vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xqb0p2  qb0  d4    qb0s vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xpb0n   pb0  qb0   vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xpb0p   pb0  qb0   vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
+Xqb1n1  qb1  b1    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xqb1n2  qb1  d4    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xqb1p1  qb1s b1    vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xqb1p2  qb1  d4    qb1s vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xpb1n   pb1  qb1   vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xpb1p   pb1  qb1   vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xqb2n1  qb2  b2    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xqb2n2  qb2  d4    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xqb2p1  qb2s b2    vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xqb2p2  qb2  d4    qb2s vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
+Xpb2n   pb2  qb2   vss  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
+Xpb2p   pb2  qb2   vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
+Xqb3n1  qb3  b3    vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xqb3n2  qb3  d4    vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+Xqb3p1  qb3s b3    vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
+Xqb3p2  qb3  d4    qb3s vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
+Xpb3n   pb3  qb3   vss  vss sg13_lv_nmos w=1.2u  l=0.13u ng=1
+Xpb3p   pb3  qb3   vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
 
 * side n, extra unit: on for a positive code
 Xnxn    nx   d4    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 Xnxp    nx   d4    vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
-
-* side p, group a: the complement of side n's
-Xpa0n1  pa0  d0    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xpa0n2  pa0  b4    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xpa0p1  pa0s d0    vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
-Xpa0p2  pa0  b4    pa0s vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
-Xpa1n1  pa1  d1    vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
-Xpa1n2  pa1  b4    vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
-Xpa1p1  pa1s d1    vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
-Xpa1p2  pa1  b4    pa1s vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
-Xpa2n1  pa2  d2    vss  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
-Xpa2n2  pa2  b4    vss  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
-Xpa2p1  pa2s d2    vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
-Xpa2p2  pa2  b4    pa2s vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
-Xpa3n1  pa3  d3    vss  vss sg13_lv_nmos w=1.2u  l=0.13u ng=1
-Xpa3n2  pa3  b4    vss  vss sg13_lv_nmos w=1.2u  l=0.13u ng=1
-Xpa3p1  pa3s d3    vdd  vdd sg13_lv_pmos w=4.8u  l=0.13u ng=1
-Xpa3p2  pa3  b4    pa3s vdd sg13_lv_pmos w=4.8u  l=0.13u ng=1
-
-* side p, group b
-Xpb0n1  pb0  d0    pb0s vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
-Xpb0n2  pb0s b4    vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
-Xpb0p1  pb0  d0    vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
-Xpb0p2  pb0  b4    vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
-Xpb1n1  pb1  d1    pb1s vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
-Xpb1n2  pb1s b4    vss  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
-Xpb1p1  pb1  d1    vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
-Xpb1p2  pb1  b4    vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
-Xpb2n1  pb2  d2    pb2s vss sg13_lv_nmos w=1.2u  l=0.13u ng=1
-Xpb2n2  pb2s b4    vss  vss sg13_lv_nmos w=1.2u  l=0.13u ng=1
-Xpb2p1  pb2  d2    vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
-Xpb2p2  pb2  b4    vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
-Xpb3n1  pb3  d3    pb3s vss sg13_lv_nmos w=2.4u  l=0.13u ng=1
-Xpb3n2  pb3s b4    vss  vss sg13_lv_nmos w=2.4u  l=0.13u ng=1
-Xpb3p1  pb3  d3    vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
-Xpb3p2  pb3  b4    vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
 
 * side p, extra unit
 Xpxn    px   b4    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
