@@ -219,13 +219,14 @@ class Sheet:
     def vwire(self, metal, x, y1, y2, net, width=WIRE):
         self.box(metal, x - width // 2, min(y1, y2), x + width // 2, max(y1, y2), net)
 
-    def via(self, lower, x, y, net, upright=False):
-        """A cut from metal `lower` (1..4) to the one above, with landing pads along each layer's direction."""
+    def via(self, lower, x, y, net, upright=False, flat=False):
+        """A cut from metal `lower` (1..4) to the one above, with landing pads along each layer's direction.
+        With flat, the Metal1 pad lies along the track too."""
         half = CUT // 2
         self.box(VIAS[lower - 1], x - half, y - half, x + half, y + half)
         for metal in (lower, lower + 1):
             side = 10 if metal == 1 else 5
-            if metal % 2 or upright:   # vertical layers: Metal1, Metal3, Metal5
+            if (metal % 2 or upright) and not (flat and metal == 1):   # vertical layers: Metal1, Metal3, Metal5
                 self.box(METALS[metal - 1], x - half - side, y - half - 50, x + half + side, y + half + 50, net)
             else:
                 self.box(METALS[metal - 1], x - half - 50, y - half - side, x + half + 50, y + half + side, net)
@@ -358,7 +359,8 @@ class Row:
         self.gate_specs, self.sd_specs, self.over, self.shared, self.space = gate_specs, sd_specs, over, shared, space
         self.shared_gate = shared_gate
         self.internal = set(internal)   # series nodes left on their own strip
-        self.rail = None                # a tie whose track takes the supply strips
+        self.rail = None                # a tie or track that takes the supply strips
+        self.flat = False               # flat via pads, for tracks one pitch from another row's
         self.devices = []
 
     def names(self):
@@ -456,9 +458,7 @@ class Row:
                 sheet.box("poly", centre - half_pad, gate_edge + sign * 150, centre + half_pad, gate_edge + sign * 450)
                 sheet.box("cont", centre - CONTACT // 2, cy - CONTACT // 2, centre + CONTACT // 2, cy + CONTACT // 2)
                 sheet.box("metal1", centre - M1_WIRE // 2, cy - sign * 130, centre + M1_WIRE // 2, track.y, net)
-                if not track.near(net, centre):
-                    sheet.via(1, centre, track.y, net)
-                    track.add(net, centre)
+                self.land(sheet, track, net, centre)
             tracks = self.sd_tracks + ([self.rail.track] if self.rail else [])
             for x, low, high, net in device.strips:
                 if net in self.internal and not any(net in track.nets for track in tracks):
@@ -471,11 +471,22 @@ class Row:
                 if not self.over:
                     end = low if self.gate_up else high
                     sheet.box("metal1", x - M1_WIRE // 2, end, x + M1_WIRE // 2, track.y, net)
-                if self.rail and track is self.rail.track:
+                if self.rail and track is self.rail.track and isinstance(self.rail, Taps):
                     continue   # the strip meets the tie's own Metal1
-                if not track.near(net, x):
-                    sheet.via(1, x, track.y, net)
-                    track.add(net, x)
+                self.land(sheet, track, net, x)
+
+    def land(self, sheet, track, net, x):
+        """A via from a Metal1 strip to its track, or a Metal1 bar to a via of the net less than a
+        pitch away, which a cut of its own would stand too near."""
+        near = [other for (name, _), xs in track.points.items() if name == net for other in xs if abs(other - x) < PITCH]
+        if not near:
+            sheet.via(1, x, track.y, net, flat=self.flat)
+            track.add(net, x)
+            return
+        other = min(near, key=lambda other: abs(other - x))
+        half = CUT // 2 + (10 if self.flat else 50)    # as high as the via's pad, which leaves no notch
+        sheet.box("metal1", min(x, other) - M1_WIRE // 2, track.y - half, max(x, other) + M1_WIRE // 2, track.y + half,
+                  net)
 
     @property
     def tracks(self):
@@ -578,7 +589,7 @@ def assign(trunks, groups, limit=120, grain=70):
             offset = (step + 1) // 2 * grain * (1 if step % 2 else -1)
             x = first.prefer + offset
             xs = [x] + ([-x] if len(group) == 2 else [])
-            if len(group) == 2 and (x > 0) != (first.prefer > 0):
+            if (x > 0) != (first.prefer > 0) and (len(group) == 2 or x * first.prefer < 0):
                 continue
             if abs(x) > STRAP_VDD - PITCH:
                 continue
@@ -615,11 +626,14 @@ def draw_tracks(sheet, tracks, where):
                 continue
             others = [span for other, span in spans.items() if other[0] != key[0]]
             short = MIN_LENGTH - (b - a)
-            for left in (short // 2, 0, short):
+            for left in sorted(range(0, short + 10, 10), key=lambda left: abs(left - short // 2)):
                 trial = (a - left // 5 * 5 - 5, b + (short - left) // 5 * 5 + 5)
                 if all(c >= trial[1] + SPACE2 or d <= trial[0] - SPACE2 for c, d in others):
                     spans[key] = trial
                     break
+            else:
+                fail(f"{where}: no room to lengthen the {key[0]} track at y = {track.y / 1000:.2f} um to Metal2's "
+                     f"least area")
         segments = sorted(spans.items(), key=lambda item: item[1])
         for index, ((net, _), (a, b)) in enumerate(segments):
             for (other, _), (c, d) in segments[index + 1:]:
@@ -864,9 +878,23 @@ def tail_rows(instances, columns):
         specs = ["vdd*"] + [" ".join(net for gate in track for net in sorted(partners[gate]) + [gate])
                             for track in tracks]
         upper = index % 2 == 0
+        if index == 0:
+            specs = specs[1:] + specs[:1]    # vdd nearest the unit gates above, whose PMOS take it too
         rows.append(Row(f"tail{index}", [(fingers, "Xhn", 0, True)], upper, specs,
                         ["sp sn", "tl*"], shared=None if upper else rows[-1]))
+    rows[0].space = PITCH - 2 * CAP
     return rows
+
+
+class GateTrack:
+    """A row's gate track, as the rail of another row whose supply strips run to it."""
+
+    def __init__(self, row, index):
+        self.row, self.index = row, index
+
+    @property
+    def track(self):
+        return self.row.gate_tracks[self.index]
 
 
 def tail_pitch(instances):
@@ -890,34 +918,38 @@ def widest_tail(instances):
 # ---------------------------------------------------------------------------
 # Unit gates
 # ---------------------------------------------------------------------------
-# Two pairs of rows between the first stage's tie and the tail halves. Slots run from the centre
-# outward, each with side n's gate on the right and side p's gate of the same group and bit in the
-# mirrored slot on the left, and the units sit under their gate's output trunk. Each bit's two
-# gates stay side by side, because their input shares a track with the other bits'. Finger
-# limits in nm.
+# Three pairs of rows between the first stage's tie and the tail halves. Slots run from the centre
+# outward, each with side n's inverter and its decode gate on the right and side p's of the same
+# group and bit in the mirrored slot on the left, and the units sit under their inverter's output
+# trunk. The two slots of a bit stay side by side, because their decode input shares a track with
+# the other bits'. Finger limits in nm.
 GATE_PAIRS = [
-    # slots                                                         PMOS  NMOS
-    ([("a", 1), ("b", 1), ("a", 3), ("b", 3), ("a", 2), ("b", 2)],  2400, 1200),
-    ([("a", 0), ("b", 0), ("x", 0)],                                 600,  600),
+    # slots                              PMOS  NMOS
+    ([("b", 1), ("b", 2), ("a", 0)],      600,  300),
+    ([("a", 2), ("a", 3), ("b", 3)],     1200,  600),
+    ([("x", 0), ("a", 1), ("b", 0)],      600,  300),
 ]
 SLOT_GAP = 300
+SPREAD = 1600        # between the outputs of groups of four units or more, which share tail-row tracks
+TRIM_DRIVER = re.compile(r"X[bd]\d[np]")
 
 
 class Gate:
-    """One unit gate: its NMOS and PMOS and the net that they drive."""
+    """The NMOS and PMOS that drive one net, series devices included."""
 
-    def __init__(self, instances, side, group, bit):
-        prefix = f"X{side}x" if group == "x" else f"X{side}{group}{bit}"
-        self.devices = {kind: sorted(name for name in instances if re.fullmatch(re.escape(prefix) + kind + r"\d?", name))
-                        for kind in "np"}
+    def __init__(self, instances, output):
+        rails = {instance.pin("b") for instance in instances.values()}
+        names, nodes = set(), {output}
+        while True:
+            found = {name for name, instance in instances.items() if {instance.pin("d"), instance.pin("s")} & nodes}
+            if found <= names:
+                break
+            names |= found
+            nodes = {instances[name].pin(pin) for name in names for pin in "ds"} - rails
+        self.devices = {kind: sorted(name for name in names if instances[name].pcell[0] == kind) for kind in "np"}
         if not all(self.devices.values()):
-            fail(f"spice/sa.spice holds no gate {prefix}")
-        ends = {kind: {instances[name].pin(pin) for name in names for pin in "ds"}
-                for kind, names in self.devices.items()}
-        output = ends["n"] & ends["p"]
-        if len(output) != 1:
-            fail(f"the gate {prefix} has no one output")
-        self.output = output.pop()
+            fail(f"spice/sa.spice holds no complete gate driving {output}")
+        self.output = output
         self.inputs = {instances[name].pin("g") for name in self.devices["n"]}
 
     def series(self, instances, kind):
@@ -936,8 +968,8 @@ class Gate:
             if len(names) == 1:
                 result[kind] = chain(instances, rail, names * count), None
                 continue
-            if len({instances[name].w for name in names}) != 1:
-                fail(f"{names} differ in width and cannot share one PCell")
+            if len(names) != 2 or len({instances[name].w for name in names}) != 1:
+                fail(f"{names} are no two devices of one width that can share a PCell")
             first, second = names
             if self.series(instances, kind):
                 if rail not in (instances[first].pin("d"), instances[first].pin("s")):
@@ -951,6 +983,19 @@ class Gate:
             order = order or [instances[first].pin("g"), instances[second].pin("g")]
             result[kind] = chain(instances, start, ([first, second, second, first] * count)[:2 * count]), middle
         return result
+
+
+def slot_gates(instances, side, group, bit):
+    """A side's inverter in one slot and the decode gate before it, or None where a trim driver
+    drives the inverter."""
+    unit = f"X{side}x" if group == "x" else f"X{side}{group}{bit}_0"
+    inverter = Gate(instances, instances[unit].pin("g"))
+    if len(inverter.inputs) != 1:
+        fail(f"{inverter.output} is driven by no inverter")
+    decode = Gate(instances, next(iter(inverter.inputs)))
+    if any(TRIM_DRIVER.fullmatch(name) for names in decode.devices.values() for name in names):
+        decode = None
+    return decode, inverter
 
 
 class GateRow(Row):
@@ -976,8 +1021,8 @@ def gate_device(instances, fingers):
 
 
 def output_column(low, high, previous, blocked):
-    """The output trunk's x in a slot: nearest the slot's middle, clear of blocked columns and of
-    the slot before."""
+    """A trunk's x over a device: nearest the device's middle, clear of blocked columns and of
+    the column before."""
     centre = (low + high) // 2 // 10 * 10
     for step in range(0, high - low, 10):
         for x in (centre - step, centre + step):
@@ -986,60 +1031,123 @@ def output_column(low, high, previous, blocked):
     return None
 
 
-def gate_rows(instances, blocked, ties=()):
+def place_slot(x, widths, previous, blocked, loose):
+    """The parts' spans in a slot that starts at x, the inverter's output column and the decode
+    output's column, or None where either has no free column. Of the two orders, the one whose
+    inverter output stands nearer the centre."""
+    orders = [("decode", "inverter"), ("inverter", "decode")] if "decode" in widths else [("inverter",)]
+    found = []
+    for order in orders:
+        spans, at = {}, x
+        for part in order:
+            spans[part] = (at, at + widths[part])
+            at += widths[part] + SLOT_GAP
+        column = output_column(*spans["inverter"], previous, blocked)
+        if column is None:
+            continue
+        if "decode" not in spans:
+            found.append((spans, column, None))
+            continue
+        local = output_column(*spans["decode"], -10 ** 6, loose + [(column - PITCH, column + PITCH)])
+        if local is not None:
+            found.append((spans, column, local))
+    return min(found, key=lambda place: place[1], default=None)
+
+
+def gate_rows(instances, blocked, loose, passing, ties=()):
     """The unit gates' pairs of rows, top first, with the output column of each of the right
-    side's gates, the output of its partner on the left and the span of the gates that take each
-    of the right side's inputs. A row named in ties, as (pair, place), takes its supply from the
-    tie that it faces."""
-    items, columns, partners, spans = [], {}, {}, {}
-    blocked = list(blocked)
+    side's inverters and the output of its partner on the left, the same for the decode gates,
+    and the span of the gates that take each of the right side's inputs. The outputs keep clear of
+    blocked columns and the decode outputs of loose ones. passing gives the drivers' trunks that
+    pass the rows, each with the pairs that it hooks: an output keeps clear of one that hooks its
+    own pair or one below, where it passes the trunk's via stacks, and a decode output of one that
+    hooks its own pair. A row named in ties, as (pair, place), takes its supply from the tie that
+    it faces."""
+    items, columns, partners, decoded, spans = [], {}, {}, {}, {}
+    taken, large = [], []
+    sizes = {}
+    for name, instance in instances.items():
+        if UNIT.fullmatch(name):
+            sizes[instance.pin("g")] = sizes.get(instance.pin("g"), 0) + 1
     for index, (slots, p_limit, n_limit) in enumerate(GATE_PAIRS):
+        stacks = [(x - PITCH, x + PITCH) for x, hooked in passing.items() if max(hooked) >= index]
+        own_stacks = [(x - PITCH, x + PITCH) for x, hooked in passing.items() if index in hooked]
         limits = {"p": p_limit, "n": n_limit}
         devices = {"n": [], "p": []}
         middles = {"n": set(), "p": set()}
         tracked = {"n": set(), "p": set()}
-        outputs, inputs = [], {-1: [], 1: []}
-        x, previous, reach = SLOT_GAP // 2, -1000, {}
+        outputs, locals_, own = [], [], []
+        inputs, reach = {-1: [], 1: []}, {}
+        x, previous = SLOT_GAP // 2, -1000
         for group, bit in slots:
-            gates = {side: Gate(instances, name, group, bit) for side, name in ((-1, "p"), (1, "n"))}
+            parts = {side: slot_gates(instances, name, group, bit) for side, name in ((-1, "p"), (1, "n"))}
+            if (parts[-1][0] is None) != (parts[1][0] is None):
+                fail(f"the two sides of slot {group}{bit} differ in their decode gates")
             made = {}
-            for side, gate in gates.items():
-                for kind, (fingers, middle) in gate.fingers(instances, limits).items():
-                    made[kind, side] = gate_device(instances, fingers)
-                    if middle:
-                        middles[kind].add(middle)
-                        strips = [net for finger in fingers for net in finger.nets(instances)[::2]]
-                        if strips.count(middle) > 2:
-                            tracked[kind].add(middle)
-            width = max(device.size[0] for device in made.values())
-            # A slot with no free column moves outward.
-            column = None
-            while column is None:
-                column = output_column(x, x + width, previous, blocked)
-                if column is None:
+            for side, gates in parts.items():
+                for part, gate in zip(("decode", "inverter"), gates):
+                    if gate is None:
+                        continue
+                    for kind, (fingers, middle) in gate.fingers(instances, limits).items():
+                        if side < 0:
+                            fingers = [Finger(finger.name, not finger.flip, finger.net) for finger in reversed(fingers)]
+                        made[part, kind, side] = gate_device(instances, fingers)
+                        if middle:
+                            middles[kind].add(middle)
+                            strips = [net for finger in fingers for net in finger.nets(instances)[::2]]
+                            if strips.count(middle) > 2:
+                                tracked[kind].add(middle)
+            widths = {}
+            for (part, _, _), device in made.items():
+                widths[part] = max(widths.get(part, 0), device.size[0])
+
+            # A slot with no free column for either output moves outward.
+            big = sizes[parts[1][1].output] >= 4
+            found = None
+            while found is None:
+                found = place_slot(x, widths, previous, blocked + stacks + taken + own + (large if big else []),
+                                   loose + own_stacks + taken + own)
+                if found is None:
                     x += 10
-                if x + width > STRAP_VDD - 600:
-                    fail(f"no column for the output of {gates[1].output} beside the unit gates before it")
-            for (kind, side), device in made.items():
-                inset = x + (width - device.size[0]) // 2
+                    if x + sum(widths.values()) + SLOT_GAP * (len(widths) - 1) > STRAP_VDD - 600:
+                        fail(f"no columns for the outputs of slot {group}{bit} beside the unit gates before it")
+            places, column, local = found
+            for (part, kind, side), device in made.items():
+                low, high = places[part]
+                inset = low + (high - low - device.size[0]) // 2
                 device.x = inset if side > 0 else -inset - device.size[0]
                 devices[kind].append(device)
-            previous = columns[gates[1].output] = column
-            blocked.append((column - PITCH, column + PITCH))
-            partners[gates[1].output] = gates[-1].output
-            outputs += [gates[-1].output, gates[1].output]
-            for side, gate in gates.items():
+            inverters = {side: gates[1] for side, gates in parts.items()}
+            previous = columns[inverters[1].output] = column
+            taken.append((column - PITCH, column + PITCH))
+            if big:
+                large.append((column - SPREAD, column + SPREAD))
+            partners[inverters[1].output] = inverters[-1].output
+            outputs += [inverters[-1].output, inverters[1].output]
+            if local is not None:
+                decodes = {side: gates[0] for side, gates in parts.items()}
+                decoded[decodes[1].output] = (local, decodes[-1].output)
+                own.append((local - PITCH, local + PITCH))
+                outputs += [decodes[-1].output, decodes[1].output]
+                locals_ += [decodes[-1].output, decodes[1].output]
+            first = {side: gates[0] or gates[1] for side, gates in parts.items()}
+            for side, gate in first.items():
                 inputs[side].append(gate.inputs)
-            for net in gates[1].inputs:
-                low, high = reach.get(net, (x, x + width))
-                reach[net] = (min(low, x), max(high, x + width))
-            x += width + SLOT_GAP
+            low, high = min(low for low, _ in places.values()), max(high for _, high in places.values())
+            for net in first[1].inputs:
+                a, b = reach.get(net, (low, high))
+                reach[net] = (min(a, low), max(b, high))
+            x = high + SLOT_GAP
 
-        # Gate tracks: the input that every gate of a side takes, and one track for the rest, whose
-        # gates sit side by side.
-        common = set.intersection(*inputs[-1]) | set.intersection(*inputs[1])
-        rest = set.union(*inputs[-1], *inputs[1]) - common
-        gate_specs = [" ".join(sorted(rest)), " ".join(sorted(common))] if rest else [" ".join(sorted(common))]
+        # Gate tracks: the decode outputs, one track for the inputs of single bits, whose gates sit
+        # side by side, one for the input that every gate of a side takes, and one of its own for an
+        # input that gates on both sides take.
+        every = {side: set.union(*sets) for side, sets in inputs.items()}
+        crossing = every[-1] & every[1]
+        common = (set.intersection(*inputs[-1]) | set.intersection(*inputs[1])) - crossing
+        rest = (every[-1] | every[1]) - common - crossing
+        gate_specs = [" ".join(sorted(nets)) for nets in (locals_, rest, common) if nets]
+        gate_specs += [f"{net}*" for net in sorted(crossing)]
         kinds = ("n", "p") if index % 2 == 0 else ("p", "n")
         rows = []
         for place, kind in enumerate(kinds):
@@ -1050,14 +1158,14 @@ def gate_rows(instances, blocked, ties=()):
         items.append(rows)
         for net, (low, high) in reach.items():
             spans[net] = (min(low, spans.get(net, (low, high))[0]), max(high, spans.get(net, (low, high))[1]))
-    return items, columns, partners, spans
+    return items, columns, partners, decoded, spans
 
 
 def driver_rows(instances, zone):
     """Trim and half-step inverters beside the first stage, in pairs of rows: PMOS above, NMOS
     below, one gate channel between them. Each pair fills the zone between the first stage's
     straps and the amplifier's edge."""
-    right = ["Xb0", "Xb1", "Xb2", "Xb3", "Xd4", "Xtmb"]
+    right = ["Xd0", "Xd1", "Xd2", "Xd3", "Xb4", "Xtmb"]    # those whose outputs side n's decode gates take
     for name in right:
         if f"{name}n" not in instances or f"{name}p" not in instances:
             fail(f"the trim drivers of the plan ({name}n, {name}p) are not in the schematic")
@@ -1243,9 +1351,10 @@ STRAP_VDD   = STRAP_VSS - 420
 EDGE        = STRAP_VSS + 420
 
 
-def build_sa(instances, avoid=(), probe=False):
+def build_sa(instances, avoid=None, probe=False):
     """The amplifier. With probe, only the columns where the drivers' trunks pass the unit gates
-    and the tails, found with the unit gates' own trunks left out; avoid keeps those columns free."""
+    and the tails, each with the pairs of unit gate rows that it hooks, found with the unit gates'
+    own trunks left out; avoid keeps the outputs clear of them."""
     sheet = Sheet("sa")
     upper = sa_rows(instances)
 
@@ -1279,16 +1388,25 @@ def build_sa(instances, avoid=(), probe=False):
     # clear of the first stage's straps and of the drivers' trunks that pass them. At 0.42 um from
     # the sn trunk, group b's bit 2 took 1.1 fF from it and its steps at tt were 1.7 mV (extracted
     # trimdac).
+    # The decode gates' outputs only keep clear of those trunks.
     source_trunk = core_vdd - 630
+    passing = {}
+    for x, hooked in (avoid or {}).items():
+        passing[abs(x)] = passing.get(abs(x), set()) | hooked
     blocked = [(-3 * PITCH, 3 * PITCH), (source_trunk - 3 * PITCH, core_vss + PITCH), (STRAP_VDD - PITCH, 10 ** 6)]
-    blocked += [(abs(x) - PITCH, abs(x) + PITCH) for x in avoid]
-    # The first pair's NMOS faces the first stage's tie, both pairs' PMOS the tie between them and
-    # the second pair's NMOS the tie over the tails, so their supply strips run to those ties' tracks.
-    faced = {(0, 0): 1, (0, 1): 3, (1, 0): 3, (1, 1): 2}
-    gate_pairs, columns, partners, spans = gate_rows(instances, blocked, ties=faced)
+    loose = [(-PITCH, PITCH), (source_trunk - PITCH, core_vss + PITCH), (STRAP_VDD - PITCH, 10 ** 6)]
+    # The first pair's NMOS faces the tie under the first stage, the first two pairs' PMOS the tie
+    # between them, and the second and third pairs' NMOS the tie between those, so their supply
+    # strips run to those ties' tracks. The third pair's PMOS takes vdd from the tail halves' gate
+    # track below it and has well ties of its own at its ends.
+    faced = {(0, 0): 1, (0, 1): 3, (1, 0): 3, (1, 1): 2, (2, 0): 2}
+    gate_pairs, columns, partners, decoded, spans = gate_rows(instances, blocked, loose, passing,
+                                                            ties=set(faced) | {(2, 1)})
     gates = [row for rows in gate_pairs for row in rows]
     columns["vss"] = STRAP_VDD     # the dummies at the rows' ends, their gates tied at the strap
     tails = tail_rows(instances, columns)
+    gate_pairs[2][1].rail = GateTrack(tails[0], -1)
+    gate_pairs[2][1].flat = tails[0].flat = True
     count(gates + tails, counts)
     for row in tails:
         row.build(counts, instances)
@@ -1310,15 +1428,20 @@ def build_sa(instances, avoid=(), probe=False):
             Taps("ptap1", "vss", -half, half), Taps("ntap1", "vdd", -half, half)]
     for (pair, place), tie in faced.items():
         gate_pairs[pair][place].rail = taps[tie]
-    order = [taps[0]] + upper + [taps[1]] + gate_pairs[0] + [taps[3]] + gate_pairs[1] + [taps[2]] + tails
+    order = [taps[0]] + upper + [taps[1]] + gate_pairs[0] + [taps[3]] + gate_pairs[1] + [taps[2]] + gate_pairs[2]
+    order += tails
     top = 0
     heights = crossing_heights(sum(len(nets) for nets in crossings(pairs)), top)
 
     # A driver's output runs straight down to the unit gates that stand beside the first stage.
     # One whose gates stand under the first stage reaches them on Metal4 over the first stage's
     # tie, one height for each such input of a side, the outermost gates' lowest, and the gates
-    # start below the last of them.
-    inner = sorted((net for net in spans if spans[net][1] < zone[0]), key=lambda net: sum(spans[net]))
+    # start below the last of them. An input that gates on both sides take has a track of its own
+    # across the rows, which the driver's output reaches where it comes down.
+    crossing = {word.rstrip("*") for rows in gate_pairs for spec in rows[0].gate_specs for word in spec.split()
+                if word.endswith("*")}
+    inner = sorted((net for net in spans if spans[net][1] < zone[0] and net not in crossing),
+                   key=lambda net: sum(spans[net]))
     first = gate_pairs[0][0]
     reach = PITCH * (len(inner) - 1) + STUB_CLEAR + FIRST_SD_TRACK - first.extents()[2] - taps[1].height // 2
     first.space = max(first.space, reach)
@@ -1334,18 +1457,30 @@ def build_sa(instances, avoid=(), probe=False):
     levels = core_levels(named)
     zoned = place_drivers(sheet, pairs, zone, taps, levels, instances, heights)
     islands = [tap for _, _, island, _ in zoned if island for tap in island]
+    well_row = gate_pairs[2][1]
+    well_ties = end_ties(sheet, well_row)
+    islands += well_ties
     for row in rows:
         row.wire(sheet)
 
     # trunks
     trunks, groups, links = sa_trunks(named, instances, taps, top, bottom, levels, zoned, islands,
-                                      (core_vdd, core_vss), {} if probe else partners, columns, spans, joins)
+                                      (core_vdd, core_vss), {} if probe else partners, {} if probe else decoded,
+                                      columns, spans, joins)
     assign(trunks, groups)
     if probe:
         LAYOUT.delete_cell(sheet.cell.cell_index())
         floor = min([taps[1].bottom] + list(joins.values())) - CAP
-        return sorted({trunk.x for trunk in trunks if trunk.driver and (
-            any(track.y < floor for track in trunk.hooks) or trunk.metal == 3 and trunk.span()[0] < floor)})
+        below = {track for row in tails for track in row.tracks}
+        hooked = {}
+        for trunk in trunks:
+            if trunk.driver and (any(track.y < floor for track in trunk.hooks) or trunk.metal == 3 and trunk.span()[0] < floor):
+                pairs_hooked = {index for index, rows in enumerate(gate_pairs) for track in rows[0].gate_tracks
+                                if track in trunk.hooks}
+                if trunk.metal == 3 or below & set(trunk.hooks):
+                    pairs_hooked.add(len(gate_pairs))
+                hooked[trunk.x] = hooked.get(trunk.x, set()) | pairs_hooked
+        return hooked
     draw_trunks(sheet, trunks)
     for trunk in trunks:
         if trunk.metal == 5 and trunk.net in ("inp", "inn"):
@@ -1364,9 +1499,24 @@ def build_sa(instances, avoid=(), probe=False):
     # wells and implants
     wells(sheet, [taps[0]] + upper[:4], core_half)
     wells(sheet, [gate_pairs[0][1], taps[3], gate_pairs[1][0]], half)
+    wells(sheet, [well_row] + well_ties, well_ties[1].x2)
     sheet.box("nwell", -half - 400, taps[0].bottom - 400, half + 400, taps[0].top + 400)
     zone_wells(sheet, zoned, core_half, taps[0].top + 400)
     return sheet, order, top, bottom, trunks, links
+
+
+def end_ties(sheet, row):
+    """Well ties at both ends of a PMOS row, level with its devices."""
+    low = min(device.bottom for device in row.devices)
+    high = max(device.top for device in row.devices)
+    inner = max(device.right for device in row.devices) + 600
+    outer = STRAP_VDD - 600
+    if outer - inner < 1200:
+        fail(f"no room for the well ties at the ends of {row.name}")
+    ties = [Taps("ntap1", "vdd", -outer, -inner, through=False), Taps("ntap1", "vdd", inner, outer, through=False)]
+    for tie in ties:
+        tie.put(sheet, (low + high) // 2 + tie.height // 2)
+    return ties
 
 
 def wells(sheet, items, half):
@@ -1383,8 +1533,8 @@ def wells(sheet, items, half):
             sheet.box("psd", left - 180, low - 300, right + 180, high + 300)
 
 
-def sa_trunks(rows, instances, taps, top, bottom, levels, zoned, islands, core_straps, partners, columns, spans,
-              joins):
+def sa_trunks(rows, instances, taps, top, bottom, levels, zoned, islands, core_straps, partners, decoded, columns,
+              spans, joins):
     trunks, groups, links = [], [], []
 
     def g(row, index):
@@ -1435,6 +1585,14 @@ def sa_trunks(rows, instances, taps, top, bottom, levels, zoned, islands, core_s
             for track in hooks:
                 track.add(name, side * x)
             trunks.append(Trunk(name, hooks, side * x, fixed=True, metal=3 if x > core_straps[1] else 5, static=True))
+
+    # decode outputs, from the decode gate's two rows to its inverter's input between them
+    for net, (x, partner) in decoded.items():
+        for side, name in ((1, net), (-1, partner)):
+            hooks = carrying(name, unit_gates, "s") + carrying(name, unit_gates)
+            for track in hooks:
+                track.add(name, side * x)
+            trunks.append(Trunk(name, hooks, side * x, fixed=True, static=True))
 
     # centre trunks
     trunks.append(Trunk("tl", carrying("tl", ["switch"] + [r for r in rows if r.startswith("tail")], "s"), 0, fixed=True))
