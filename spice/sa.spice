@@ -217,11 +217,11 @@ Xrst2   sn   sae   vdd  vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 * Static halves in triode carry the pair current once Msw1/Msw2 close, so
 * the unbalanced conductance never collapses. They use the units' 0.15u
 * finger, length and gate drive, so the step follows a ratio of like devices.
-* Fewer fingers give a larger step and bend the ends of the range up. With
-* sp and sn reset to vdd, 62 fingers stepped by 3.03 mV at ff and 66 left
-* +31.4 mV of range at fs, so 64 balance the two.
-Xhp     sp   vdd   tl   vss sg13_lv_nmos w=9.6u  l=0.13u ng=64
-Xhn     sn   vdd   tl   vss sg13_lv_nmos w=9.6u  l=0.13u ng=64
+* Fewer fingers give a larger step and bend the ends of the range up. On the
+* drawn column with the decoded trim, 64 fingers stepped by 3.04 mV at ff,
+* 1.32 V, -40 C and 66 left +32.1 mV of range at fs, so 65 balance the two.
+Xhp     sp   vdd   tl   vss sg13_lv_nmos w=9.75u l=0.13u ng=65
+Xhn     sn   vdd   tl   vss sg13_lv_nmos w=9.75u l=0.13u ng=65
 
 * Side p carries 32 - u units and side n carries u, where u = code + 16,
 * so each code step moves two units. The fixed unit on side p and the dummy
