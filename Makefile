@@ -78,10 +78,11 @@ crossings: extracted
 	signoff run crossings/crossings.toml --release -j $(JOBS) --out build/crossings
 
 # ---------------------------------------------------------------------------
-# Trim step at the major carry over mismatch, outside CI
+# Trim steps at the largest carries over mismatch, outside CI
 # ---------------------------------------------------------------------------
-# The step from code 0 to -1 on both ports over 30 mismatch samples at tt, ss and ff. --release
-# fails the target on any sample over 3.0 mV, and the README records the result.
+# The steps from code -1 to 0, +7 to +8 and -9 to -8 on both ports over 30 mismatch samples at
+# tt, ss and ff. --release fails the target on any step over 3.0 mV, and the README records the
+# result.
 carry: extracted
 	signoff run carry/carry.toml --release -j $(JOBS) --out build/carry
 

@@ -1,6 +1,6 @@
-carry : trim step at the major carry, code 0 to -1
+carry : trim steps at the largest carries of the decoded trim
 * ---------------------------------------------------------------------------
-* carry.sp : trim step from code 0 to -1 under mismatch
+* carry.sp : trim steps at -1 to 0, +7 to +8 and -9 to -8 under mismatch
 * ---------------------------------------------------------------------------
 .include ../spice/colrd.spice
 .include $ROOT/benches/column_load.spice
@@ -87,9 +87,12 @@ let base = 0.5*supply
 * ---------------------------------------------------------------------------
 * Run state
 * ---------------------------------------------------------------------------
-let thra = vector(2)
-let thrb = vector(2)
+let thra = vector(6)
+let thrb = vector(6)
 let k = 0
+let code = 0
+let guessa = 0
+let guessb = 0
 let u = 0
 let rest = 0
 let bit0 = 0
@@ -124,14 +127,27 @@ let decisionb = 0
 let edge = 0
 let widened = 0
 
-* Code 0 first, bisected over the raw offset's range, then code -1 in a
-* window below it. Both amplifiers fire together, as in the search.
-while k < 2
+* The decode switches one unit a side from -1 to 0 and 15 units a side from
+* +7 to +8 and from -9 to -8. Code 0 is bisected first over the raw offset's
+* range, +8 and -8 in windows where the mean step puts them, and each code
+* below them in a window under its threshold. Both amplifiers fire together,
+* as in the search.
+let codes = vector(6)
+let codes[0] = 0
+let codes[1] = -1
+let codes[2] = 8
+let codes[3] = 7
+let codes[4] = -8
+let codes[5] = -9
+let reach = 0.012
+let pitch = 0.0025
+while k < 6
 
   * -------------------------------------------------------------------------
-  * Code 0 or -1, two's complement on the trim pins
+  * Code of this threshold, two's complement on the trim pins
   * -------------------------------------------------------------------------
-  let u = 16 - k
+  let code = codes[k]
+  let u = 16 + code
   let bit4 = 1 - floor(u/16)
   let rest = u - 16*floor(u/16)
   let bit3 = floor(rest/8)
@@ -152,12 +168,25 @@ while k < 2
     let hia = rawspan
     let lob = -rawspan
     let hib = rawspan
-  else
-    let trials = 9
-    let loa = (thra[0] - 2*window)/gaina
-    let hia = thra[0]/gaina
-    let lob = (thrb[0] - 2*window)/gainb
-    let hib = thrb[0]/gainb
+  end
+  if k > 0
+    if k - 2*floor(k/2) = 1
+      let trials = 9
+      let guessa = thra[k-1]
+      let guessb = thrb[k-1]
+      let loa = (guessa - 2*window)/gaina
+      let hia = guessa/gaina
+      let lob = (guessb - 2*window)/gainb
+      let hib = guessb/gainb
+    else
+      let trials = 11
+      let guessa = thra[0] + code*pitch
+      let guessb = thrb[0] + code*pitch
+      let loa = (guessa - reach)/gaina
+      let hia = (guessa + reach)/gaina
+      let lob = (guessb - reach)/gainb
+      let hib = (guessb + reach)/gainb
+    end
   end
   let widened = 0
   let trial = 0
@@ -236,17 +265,32 @@ while k < 2
             let edge = 1
           end
         else
-          if abs(loa - (thra[0] - 2*window)/gaina) < 1e-12
-            let edge = 1
-          end
-          if abs(hia - thra[0]/gaina) < 1e-12
-            let edge = 1
-          end
-          if abs(lob - (thrb[0] - 2*window)/gainb) < 1e-12
-            let edge = 1
-          end
-          if abs(hib - thrb[0]/gainb) < 1e-12
-            let edge = 1
+          if k - 2*floor(k/2) = 1
+            if abs(loa - (guessa - 2*window)/gaina) < 1e-12
+              let edge = 1
+            end
+            if abs(hia - guessa/gaina) < 1e-12
+              let edge = 1
+            end
+            if abs(lob - (guessb - 2*window)/gainb) < 1e-12
+              let edge = 1
+            end
+            if abs(hib - guessb/gainb) < 1e-12
+              let edge = 1
+            end
+          else
+            if abs(loa - (guessa - reach)/gaina) < 1e-12
+              let edge = 1
+            end
+            if abs(hia - (guessa + reach)/gaina) < 1e-12
+              let edge = 1
+            end
+            if abs(lob - (guessb - reach)/gainb) < 1e-12
+              let edge = 1
+            end
+            if abs(hib - (guessb + reach)/gainb) < 1e-12
+              let edge = 1
+            end
           end
         end
         if edge = 1
@@ -289,14 +333,27 @@ end
 * ---------------------------------------------------------------------------
 * Figures
 * ---------------------------------------------------------------------------
+* Every carry's step is judged. The named figures give each carry alone.
 let stepa = 1000*(thra[0] - thra[1])
 let stepb = 1000*(thrb[0] - thrb[1])
+let uppera = 1000*(thra[2] - thra[3])
+let upperb = 1000*(thrb[2] - thrb[3])
+let lowera = 1000*(thra[4] - thra[5])
+let lowerb = 1000*(thrb[4] - thrb[5])
 let offseta = 1000*thra[0]
 let offsetb = 1000*thrb[0]
 echo "carry_step_mv = $&stepa"
 echo "carry_step_mv = $&stepb"
+echo "carry_step_mv = $&uppera"
+echo "carry_step_mv = $&upperb"
+echo "carry_step_mv = $&lowera"
+echo "carry_step_mv = $&lowerb"
 echo "carry_step_a_mv = $&stepa"
 echo "carry_step_b_mv = $&stepb"
+echo "carry_up8_a_mv = $&uppera"
+echo "carry_up8_b_mv = $&upperb"
+echo "carry_down8_a_mv = $&lowera"
+echo "carry_down8_b_mv = $&lowerb"
 echo "offset_code0_a_mv = $&offseta"
 echo "offset_code0_b_mv = $&offsetb"
 .endc
