@@ -237,6 +237,24 @@ class Sheet:
         for metal in range(lower + 1, upper):
             self.box(METALS[metal - 1], x - 200, y - 200, x + 200, y + 200, net)
 
+    def close_notches(self, layer="metal1", space=180):
+        """Fills each gap narrower than the layer's spacing between two shapes of one net that face
+        each other, such as two via pads on one wire, which the DRC deck reads as a notch."""
+        by_net = {}
+        for metal, box, net in self.wires:
+            if metal == layer:
+                by_net.setdefault(net, []).append(box)
+        for net, boxes in by_net.items():
+            boxes = sorted(set((b.left, b.bottom, b.right, b.top) for b in boxes))
+            for i, a in enumerate(boxes):
+                for b in boxes[i + 1:]:
+                    if b[0] - a[2] >= space:
+                        break
+                    low, high = max(a[1], b[1]), min(a[3], b[3])
+                    gap = b[0] - a[2]
+                    if 0 < gap < space and high > low:
+                        self.box(layer, a[2], low, b[0], high, net)
+
     def place(self, cell, x, y, rotation=0):
         self.cell.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(rotation, False, x, y)))
 
@@ -1502,6 +1520,7 @@ def build_sa(instances, avoid=None, probe=False):
     wells(sheet, [well_row] + well_ties, well_ties[1].x2)
     sheet.box("nwell", -half - 400, taps[0].bottom - 400, half + 400, taps[0].top + 400)
     zone_wells(sheet, zoned, core_half, taps[0].top + 400)
+    sheet.close_notches()
     return sheet, order, top, bottom, trunks, links
 
 

@@ -13,27 +13,30 @@
 Xsaebn  saeb sae   vss  vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
 Xsaebp  saeb sae   vdd  vdd sg13_lv_pmos w=1u    l=0.13u ng=1
 
-* code and its complement
+* code and its complement. They drive only the decode gates, so bits 3 and 4
+* are no longer weighted: with 2.4u/4.8u on bit 4, the one kit buffer that
+* the whole-macro bench gives 16 columns brought bit 4 about 3.6 ns after its
+* source at ss, after sense enable, and port A decided on the old code.
 Xb0n    b0   trim0 vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 Xb0p    b0   trim0 vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
 Xb1n    b1   trim1 vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
 Xb1p    b1   trim1 vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
 Xb2n    b2   trim2 vss  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
 Xb2p    b2   trim2 vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
-Xb3n    b3   trim3 vss  vss sg13_lv_nmos w=1.2u  l=0.13u ng=1
-Xb3p    b3   trim3 vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
-Xb4n    b4   trim4 vss  vss sg13_lv_nmos w=2.4u  l=0.13u ng=1
-Xb4p    b4   trim4 vdd  vdd sg13_lv_pmos w=4.8u  l=0.13u ng=1
+Xb3n    b3   trim3 vss  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
+Xb3p    b3   trim3 vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
+Xb4n    b4   trim4 vss  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
+Xb4p    b4   trim4 vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
 Xd0n    d0   b0    vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 Xd0p    d0   b0    vdd  vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1
 Xd1n    d1   b1    vss  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
 Xd1p    d1   b1    vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1
 Xd2n    d2   b2    vss  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
 Xd2p    d2   b2    vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
-Xd3n    d3   b3    vss  vss sg13_lv_nmos w=1.2u  l=0.13u ng=1
-Xd3p    d3   b3    vdd  vdd sg13_lv_pmos w=2.4u  l=0.13u ng=1
-Xd4n    d4   b4    vss  vss sg13_lv_nmos w=2.4u  l=0.13u ng=1
-Xd4p    d4   b4    vdd  vdd sg13_lv_pmos w=4.8u  l=0.13u ng=1
+Xd3n    d3   b3    vss  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
+Xd3p    d3   b3    vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
+Xd4n    d4   b4    vss  vss sg13_lv_nmos w=0.6u  l=0.13u ng=1
+Xd4p    d4   b4    vdd  vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1
 
 * Decode. The code is decoded by small gates, and every unit group is driven
 * by an inverter of 0.15u of NMOS and 0.3u of PMOS for each unit it drives, so
