@@ -691,3 +691,74 @@ ngspice runs. The table gives each case that it showed.
 The reviewer found the neutralisers' mismatch (about 0.1 mV on the raw sigma), the writing port's
 load on the reading port, the test mode's common-mode kick (60 to 90 mV upward) and the sense-enable
 delay at ss (about 15 ps more) closing.
+
+11. Decision Residue in the Test-Mode Search
+============================================
+
+One case was found after the neutralised amplifier landed, by a search on transistors at the
+test clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 35
+     - At ss a decision leaves sp and sn apart through the 2.0 ns low phase, so the search drifts.
+     - High
+     - sp and sn reset to VDD in reset.
+     - tm_column at ss; make tm-column at sf.
+
+12. Review of the Decoded Trim
+==============================
+
+One fresh reviewer read the specification and the plan of the decoded trim (the code split into two
+unit groups a side and one extra unit, so that the step from -1 to 0 switches one unit a side) and
+ran its own ngspice decks on the schematic. The table gives each case that it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 36
+     - The layout script did not build the decoded amplifier: its lookup by name prefix took the
+       precharge devices Xpa1 to Xpa3 and Xpb1 to Xpb3 for side p's trim units.
+     - High
+     - The units match a full name pattern, and the drawing places every decode gate, inverter and
+       unit.
+     - make layout; signoff run of colrd (drc, lvs, faults).
+   * - 37
+     - NAND and NOR gates driving the unit groups directly give a pull-up or pull-down that differs
+       with the code, and trimdac's span grew by 1.2 to 1.5 %.
+     - Medium
+     - An inverter sized 0.15/0.3 um per unit drives each group behind small decode gates; the span
+       on the schematic at tt matches the by-bit drive within 0.05 mV a step.
+     - trimdac at every corner.
+   * - 38
+     - Under the decode the carries that switch the most units are +7 to +8 and -9 to -8, which the
+       carry record did not watch.
+     - Medium
+     - benches/carry.sp records the steps from -1 to 0, +7 to +8 and -9 to -8 on both ports.
+     - make carry.
+   * - 39
+     - The step from -1 to 0, one unit a side, is about 7 % below the mean step on the schematic.
+     - Low
+     - None needed: a smaller step there narrows no range and leaves the largest step elsewhere;
+       the search's half-step unit still centres its residual.
+     - trimdac (carry_minus1_mv); offset_trimmed.
+   * - 40
+     - After the decode, bit 4's input inverter, still 2.4/4.8 um, loaded the test-mode bench's
+       shared buffer so that bit 4 reached the amplifiers after sense enable at ss and sf (found
+       by the clean-clone CI run, not by the reviewer).
+     - High
+     - The input inverters of bits 3 and 4 and their complements are 0.6/1.2 um.
+     - tm at every corner.

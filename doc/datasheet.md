@@ -9,13 +9,18 @@ Fiedux is a 256-bit SRAM with two fully independent read-write ports, built from
 8T dual-port cells, and every column has one double-tail sense amplifier for each port, with
 cross-coupled PMOS control transistors (Mc1, Mc2), NMOS switches under the input pair (Msw1,
 Msw2), neutralisers on sense enable that return the input pair's drag on the floating bitlines,
-and a 5-bit signed tail-imbalance trim. A production test mode finds the 32 trim codes by a
+reset devices that pull the input pair's sources to VDD while sense enable is low, and a 5-bit
+signed tail-imbalance trim. The trim code is decoded in each amplifier so that the step from code
+-1 to 0 switches one trim unit on each side. A production test mode finds the 32 trim codes by a
 binary search on chip and keeps them in a 160-bit register, which the tester reads out and reloads
-through port B.
+through port B. VDDARRAY, which supplies the cells and the bitline precharge, is driven at the VDD
+level.
 
 Every figure in this datasheet names the run that made it and whether it comes from the model,
-from the schematic or from the extracted layout of the column periphery (colrd). Only colrd is
-drawn, so the other blocks are simulated from their schematics in every run.
+from the schematic or from the extracted layout of the column periphery (colrd). The extracted colrd
+is Magic's netlist of the drawing with the fingers of each device regrouped as the schematic's
+device and every capacitor kept, and it is simulated in that form. Only colrd is drawn, so the
+other blocks are simulated from their schematics in every run.
 
 ## 2. Pins
 
@@ -32,7 +37,7 @@ The macro has the pins below. Both ports are alike.
 | TM | in | Production test mode (section 4) |
 | RSTN | in | Clears the trim register to code 0 when low, asynchronously |
 | VDD | supply | Periphery |
-| VDDARRAY | supply | Bitcells and bitline precharge |
+| VDDARRAY | supply | Bitcells and bitline precharge, driven at the VDD level |
 | VSS | supply | Ground |
 
 ## 3. Operation and Timing
@@ -44,15 +49,15 @@ of the row that the other port writes in the same cycle returns undefined data i
 the written data from the next cycle on.
 
 The timing below is the specification's, with the figures of the clean-clone sign-off run at
-commit cefe0d1 (extracted colrd, every corner).
+commit 1f40388 (extracted colrd, every corner).
 
 | Parameter | Min | Max | Figure (run, view) |
 |---|---|---|---|
 | Clock period, both ports | 4.0 ns | | rw passes at every corner, and at 3.03 ns at tt (sign-off run, extracted colrd) |
 | Setup of ADDR, EN, WE, DIN before CLK | 0.2 ns | | design budget |
 | Hold of ADDR, EN, WE, DIN after CLK | 0.1 ns | | design budget |
-| Read access, CLK to DOUT into 20 fF | | 3.5 ns | 2.62 ns at ss; tt 1.64, ff 1.18, fs 2.11, sf 2.03 (access, extracted colrd) |
-| Bitline split at sense enable, ss | 100 mV | | 225 mV (access, extracted colrd) |
+| Read access, CLK to DOUT into 20 fF | | 3.5 ns | 2.63 ns at ss; tt 1.66, ff 1.19, fs 2.13, sf 2.05 (access, extracted colrd) |
+| Bitline split at sense enable, ss | 100 mV | | 227 mV, one port reading the row; both ports reading one row not run (access, extracted colrd) |
 
 ## 4. Test Mode
 
@@ -84,6 +89,14 @@ the 32 decisions from the output latches at the rising edge after that. The sear
 
 At ss an amplifier near its threshold needs about 3.4 ns after the rising edge to decide, so the
 test mode needs a longer CLKB high phase than the 250 MHz of normal operation.
+
+The amplifiers fire on every CLKB cycle in TM, so each trial decides right after the last one, with
+only the low phase between them. The amplifier's reset pulls the input pair's sources to VDD, which
+clears the last decision within the 2.0 ns low phase. The tm_column bench runs the logic's search on
+one column at this clock and then reads each held code's threshold from rest with TM low. In the
+sign-off run at ss every amplifier of four mismatch samples lies within -1.95 to +0.83 mV, and
+`make tm-column` on commit ac5408b, before the input inverters of trim bits 3 and 4 were made
+smaller, gave -1.64 to +1.18 mV at sf (both extracted colrd).
 
 | Test-mode CLKB | Value |
 |---|---|
@@ -154,14 +167,14 @@ test that fails on any unknown output. All pass.
 ## 5. Electrical Characteristics
 
 The table gives each row of the specification at each corner of the clean-clone sign-off run at
-commit cefe0d1 (`.ci/run`, extracted colrd, every other block from its schematic). The corners are
+commit 1f40388 (`.ci/run`, extracted colrd, every other block from its schematic). The corners are
 tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 85 C), fs and sf (1.08 V, 85 C).
 
 | Parameter | Limit | tt | ss | ff | fs | sf |
 |---|---|---|---|---|---|---|
-| Read access (ns) | 3.5 max | 1.64 | 2.62 | 1.18 | 2.11 | 2.03 |
-| Largest trim step (mV) | 3.0 max | 2.65 | 2.69 | 2.85 | 2.40 | 2.58 |
-| Trimmed offset, worst of 30 samples (mV) | +-4 | -2.16 | -2.72 | -1.78 | not run | not run |
+| Read access (ns) | 3.5 max | 1.66 | 2.63 | 1.19 | 2.13 | 2.05 |
+| Largest trim step (mV) | 3.0 max | 2.67 | 2.77 | 2.90 | 2.40 | 2.69 |
+| Trimmed offset, worst of 30 samples (mV) | +-4 | -1.78 | -2.72 | -1.78 | not run | not run |
 | Test mode, wrong samples | 0 | 0 | 0 | 0 | 0 | 0 |
 | Function at 250 MHz, wrong bits | 0 | 0 | 0 | 0 | 0 | 0 |
 
@@ -169,17 +182,18 @@ The other rows are given at the corner that the specification names.
 
 | Parameter | Limit | Figure | Corner | Run, view |
 |---|---|---|---|---|
-| Bitline split at sense enable | 100 mV min | 225 mV | ss | access, extracted colrd |
+| Bitline split at sense enable | 100 mV min | 227 mV, one port reading the row; both ports reading one row not run | ss | access, extracted colrd |
 | Read SNM, mean less 3 sigma of 30 samples | 60 mV min | 87.0 mV | fs | snm, schematic |
-| Trim range, code +15 | +32 mV min | +33.1 mV | fs, port A | trimdac, extracted colrd |
-| Trim range, code -16 | -32 mV max | -35.4 mV | fs | trimdac, extracted colrd |
-| Array leakage per bit | 1.5 nA max | 3.12 nA (not met) | ff | leak, extracted colrd |
-| Power, A writes while B reads | 2.5 mW max | 3.01 mW (not met) | tt | power with the logic's clock gates, extracted colrd |
+| Trim range, code +15 | +32 mV min | +33.0 mV | fs, port A | trimdac, extracted colrd |
+| Trim range, code -16 | -32 mV max | -35.5 mV | fs, port A | trimdac, extracted colrd |
+| Array leakage per bit | 1.5 nA max | 3.19 nA (not met) | ff | leak, extracted colrd |
+| Power, A writes while B reads | 2.5 mW max | 3.21 mW (not met) | tt | power with the logic's clock gates, extracted colrd |
 | Cell read current, lower port (the project's own row) | 30 uA min | 39.2 uA | ss | cellread, schematic |
 
 The plots below are drawn by the scripts in `doc/plots/` from the named runs of `make plots`
 (trimdac at tt, ss and ff, trim at tt with 30 mismatch samples, and access at ss, run again with a
-raw file), all with colrd as extracted, run on 2026-12-26 on the circuits of commit cefe0d1. Each
+raw file), all with colrd as extracted, run on 2026-12-27 on commit ac5408b, before the input
+inverters of trim bits 3 and 4 were made smaller (not run again since). Each
 plot's title names its run.
 
 ![trim transfer](trim_transfer.png)
@@ -212,8 +226,8 @@ The columns give, per port (A / B), clock to sense enable, clock fall to sense-e
 resolution fit of port A (t_100 / tau), the latch, selector and driver, the read split at sense
 enable, the trim step, and the reads of port A and port B (model / transistors), all in ns or mV,
 from `make model` (signoff/long.toml, extracted colrd, every other block from its schematic) on the
-column with bitline capacitors at commit 80b308d. The model bench was not run on the neutralised
-column of this datasheet's other sections.
+column with bitline capacitors at commit 80b308d. The model bench was not run on the column of
+this datasheet's other sections.
 
 | Corner | Sample | t_clk_sae (ns) | t_sae_fall (ns) | t_100 / tau (ns) | t_out (ns) | Split (mV) | Step (mV) | Reads A, B (ns) | Error (%) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -238,9 +252,9 @@ was not looked into.
 
 ## 7. Layout
 
-colrd is drawn by a script with the kit's PCells (30.00 by 121.25 um) and passes the kit's DRC deck
+colrd is drawn by a script with the kit's PCells (30.00 by 147.81 um) and passes the kit's DRC deck
 and LVS in the sign-off run. Port A's bitlines carry screened open stubs, so that both ports'
-bitlines carry the same drawn load (15.2 to 15.6 fF). The rest of the macro is not drawn.
+bitlines carry about the same drawn load (15.9 to 16.4 fF). The rest of the macro is not drawn.
 
 ![colrd layout](colrd_layout.png)
 
@@ -250,12 +264,13 @@ The table lists every row or part that is not met, with its reason.
 
 | Item | Figure | Reason |
 |---|---|---|
-| Power, A writes while B reads | 3.01 mW at tt against 2.5 mW | The double-tail amplifier's switched capacitance with Mc1 and Mc2 at their area, its drawn wiring, sense enable and the bitlines take more than the budget; four attempts are recorded |
-| Array leakage per bit | 3.12 nA at ff against 1.5 nA | Two minimum access devices and a minimum pull-down of an 8T sg13_lv cell already pass 1.77 nA at ff, 85 C, and neither a narrower nor a longer device leaks less; the neutralisers add about 0.36 nA of gate current |
-| Trim step at the major carry over mismatch | 18 to 23 of 60 steps over 3.0 mV at tt, ss and ff | The units are single 0.15/0.13 um devices, and the carry from 0 to -1 switches 62 of them (make carry, outside CI) |
+| Power, A writes while B reads | 3.21 mW at tt against 2.5 mW | The double-tail amplifier's switched capacitance with Mc1 and Mc2 at their area, its drawn wiring, sense enable and the bitlines take more than the budget; four attempts are recorded |
+| Array leakage per bit | 3.19 nA at ff against 1.5 nA | Two minimum access devices and a minimum pull-down of an 8T sg13_lv cell already pass 1.77 nA at ff, 85 C, and neither a narrower nor a longer device leaks less; the neutralisers add about 0.36 nA of gate current |
+| Trim step at the largest carries over mismatch | 20 to 27 of 60 steps over 3.0 mV at +7 to +8 and -9 to -8, and 1 to 5 of 60 at -1 to 0, at tt, ss and ff | The units are single 0.15/0.13 um devices, and the carries at +8 and -8 switch 15 of them a side (make carry, outside CI) |
+| Trim range on the per-finger netlist | +28.8 and -30.9 mV at fs against 32 mV | Every trim figure comes from the extraction with its fingers regrouped, which gives a many-finger device less gate charge (a run by hand of trimdac on Magic's per-finger netlist) |
 | Column pitch | 30.00 um against the cell's 5.0 um | The array is not drawn |
-| Model agreement | met in 9 of 10 runs outside CI, on the column with bitline capacitors | A model run takes 320 to 400 core-seconds, and CI's time does not hold its ten runs; not run on the neutralised column |
-| Test-mode search with the logic | met at tt, ss and ff outside CI, on the column with bitline capacitors | A run takes about 566 core-seconds; CI's tm bench drives the trim inputs from bench buffers; not run on the neutralised column |
+| Model agreement | met in 9 of 10 runs outside CI, on the column with bitline capacitors | A model run takes 320 to 400 core-seconds, and CI's time does not hold its ten runs; not run since |
+| Test-mode search with the logic on the whole macro | met at tt, ss and ff outside CI (make tm-search) | A run takes about 1,000 core-seconds, so CI runs the logic's search on one column (tm_column) and its tm bench drives the macro's trim inputs from bench buffers |
 | Trim logic's code outputs | no minimum delay set | The flow does not yet check that a code changes only after sense enable has fallen |
 | DOUT at power-up | undefined | The output latches are set only by a port's amplifiers, so DOUT is defined from a port's first read or, in TM, from the first CLKB cycle |
 

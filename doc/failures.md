@@ -588,3 +588,98 @@ switches a single device from 0 to -1 and 15 at the 7-to-8 carries. The trimmed 
 seeds stays within -2.72 to +1.41 mV, because the search lands below the carry and the half-step
 unit centres its residual, but a sample with a carry step over about 5.3 mV and its threshold just
 above it would end outside +-4 mV.
+
+With sp and sn reset to VDD (section 37) the same run on commit e1ea250 gave 25, 28 and 25 of 60
+steps over 3.0 mV at tt, ss and ff, the largest 7.94 mV at ss. The decode of section 38 then made
+the step from -1 to 0 one unit a side: on commit ac5408b its sigma is 0.27, 0.41 and 0.22 mV at tt,
+ss and ff, but the steps from +7 to +8 and -9 to -8 switch 15 units a side, spread with a sigma of
+0.70 to 1.64 mV, and 20 to 27 of each 60 lie over 3.0 mV, the largest 5.81 mV at ss (README,
+section 2.1).
+
+## 37. Decision Residue at the Test Clock
+
+A search on transistors with the logic co-simulated, every trial right after the last at the test
+clock (6.0 ns, 2.0 ns low), left amplifiers at ss outside +-4 mV when their held codes were read
+from rest. In reset, sp and sn were left floating and charged back through the input pair in weak
+inversion, towards vdd less a threshold, where the tail halves and the 0.3 um equaliser on sae barely
+conduct at -40 C. Two nanoseconds after a decision they were still tens of millivolts apart, fn and
+fp and the floating bitlines followed them, and the next decision leaned the same way. The trim
+benches did not see it, because each of their trials starts from an operating point.
+
+On a two-firing scratch deck (extracted colrd, nominal devices, code 0, TM high, sense enable
+through one column's share of ctrl), the threshold of the second firing at ss was -5.88 mV after a
+decision of 1 and +4.29 mV after a decision of 0, against -0.69 mV with 8 ns of low phase. With the
+devices below added to a copy of the extracted netlist, the spread of the two fell as the table
+gives.
+
+| Change in reset | Spread at ss | Spread at sf |
+|---|---|---|
+| None | 10.17 mV | 1.08 mV |
+| Equaliser 2 um | 2.17 mV | |
+| Equaliser 4 um, 8 um | 1.63, 1.48 mV | |
+| sp and sn to vdd, PMOS 0.5 um | 0.63 mV | 0.13 mV |
+| sp and sn to vdd, PMOS 1 um | 0.55 mV | 0.07 mV |
+| sp and sn to vdd, PMOS 1 um, no equaliser | 0.54 mV | |
+| sp and sn to vdd, PMOS 2 um | 0.40 mV | |
+
+A wider equaliser leaves the level of sp and sn, and with it the pair's current into fn and fp, on
+the same slow slope. Two 1/0.13 um PMOS on sae now pull sp and sn to vdd in reset, which also
+turns the pair off, and the equaliser is gone. The tail network then starts each decision from vdd,
+and the trim step grew: with 62 tail-half fingers trimdac stepped by 3.03 mV at ff (a scratch run
+on the patched netlist), and 66 fingers left +31.4 mV of range at fs, so that column was drawn with
+64 (section 38 gives the 65 of the decoded trim). The
+reset costs about 0.13 mW in the power bench (3.14 against 3.01 mW on the patched netlist at tt,
+0.11 mW of it in the amplifiers and 0.03 mW in sense enable).
+
+The tm_column bench now runs the search as the macro does and gates it at ss over four mismatch
+samples. On the old amplifier (commit 272b14d with the bench added, a run by hand) it printed
+-4.76 mV for port B of sample 1: the held code 0 read from rest needed about +2, but after a 1 at
+code 0 the trials at +8, +4, +2 and +1 all decided 0. On the drawn column with the reset devices the
+same run printed -2.39 to +0.86 mV, and at sf -1.68 to +1.19 mV (make tm-column).
+
+## 38. Major Carry After the Reset
+
+The clean-clone CI run at commit 29e3a3b, the first with sp and sn reset to VDD, failed
+offset_trimmed at ss: sample 16's port B ended at -4.85 mV with both ports searched, and -5.05 mV
+alone, from a raw offset of +1.19 mV. Its step from code -1 to 0 was about 6 mV, so the search
+landed on one side of the carry and the half-step unit could not centre it. The reset had made the
+step larger at every code (section 37), and with it the carry's spread over mismatch (section 36).
+
+The fix removes the carry's mismatch at its root. The code is decoded in each amplifier into two
+groups a side and one extra unit: group a and the extra unit take side n from 0 to 16 units as the
+code rises from -16 to 0, and group b from 16 to 31 above it, so the step from -1 to 0 switches one
+unit a side. The carries from +7 to +8 and from -9 to -8 switch 15 units a side, against 62 devices
+at the old major carry, and benches/carry.sp now records all three.
+
+Four faults came up on the way.
+
+- With a NAND or NOR gate driving each group's gates directly, the gate's pull-up or pull-down
+  differed with the code, and trimdac's span on the schematic at tt grew by 1.2 to 1.5 % against the
+  by-bit drive. An inverter sized 0.15/0.3 um per unit now drives each group behind small decode
+  gates, and the span matches the by-bit drive within 0.05 mV a step (47.88 against 47.90 mV).
+- The first drawing did not build: the layout script's lookup by name prefix took the precharge
+  devices Xpa1 to Xpa3 and Xpb1 to Xpb3 for side p's trim units. The units now match a full pattern.
+  Unit gate trunks closer than about 1.26 um to tl, sp or sn failed spacing, so they run clear of
+  those trunks.
+- With the decode drawn and 64 tail-half fingers, the extracted column stepped by 2.98 mV at ff and
+  3.04 mV at ff, 1.32 V, -40 C, where the undecoded column stepped by 2.81 and 2.88 mV: the decode's
+  wiring and inverters raise the whole transfer by about 5 %. On copies of the extracted netlist
+  with the halves widened, 66 fingers stepped by 2.90 mV at the cold fast crossing but left +32.1 mV
+  of range at fs, and 65 gave 2.89 mV at ff and +32.9 mV at fs. The column is now drawn with 65.
+  On the drawn column the sign-off run at commit ac5408b gives a largest step of 2.86 mV at ff
+  (2.89 mV at ff with bcs wires in colrd's own run) and +32.9 mV of range at fs, and make crossings
+  gives 2.95 mV at ff, 1.32 V, -40 C.
+- The clean-clone CI run at commit ac5408b then failed test_mode at ss and sf: in the third cycle
+  of the tm bench, where the code steps from +15 to -16, all 16 of port A's amplifiers decided 0
+  where code -16 asks for 1. A rerun of that deck at ss with added measures found bit 4's pin crossing half
+  supply 3.6 ns after its source changed, 0.13 ns after port A's sense enable: the bench drives
+  each code bit of 16 columns from one kit sg13g2_buf_1, and each column's bit-4 input inverter
+  was still 2.4/4.8 um, sized for the units that the bits once drove. The column before the
+  decode passed the same bench with the same pin load; why was not looked into. The input
+  inverters and their complements of bits 3 and 4 are now 0.6/1.2 um, since they drive only the
+  decode gates, which cuts bit 4's pin load by four. With those sizes the drawing put two via pads
+  of one net 0.175 um apart on Metal1 (M1.b), so the layout script now fills such same-net notches.
+
+With the decode, 65 fingers and the smaller input inverters, the clean-clone run at commit 1f40388
+left every trimmed amplifier within -2.72 to +1.59 mV at ss, -1.78 to +1.22 mV at tt and -1.78 to
++1.41 mV at ff, tm_column at ss within -1.95 to +0.83 mV, and test_mode at 0 at every corner.
