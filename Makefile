@@ -91,15 +91,15 @@ carry: extracted
 # ---------------------------------------------------------------------------
 # Every corner and both samples of model_agreement, the co-simulated test-mode search at the
 # corners of its row, and the column search at sf. CI's time does not hold them, so
-# signoff/long.toml keeps them apart.
+# long/long.toml keeps them apart.
 model: extracted
-	signoff sim signoff/long.toml model -j 2 --out build/model
+	signoff sim long/long.toml model -j 2 --out build/model
 
 tm-search: extracted
-	signoff sim signoff/long.toml tm_search -j 3 --out build/tm-search
+	signoff sim long/long.toml tm_search -j 3 --out build/tm-search
 
 tm-column: extracted
-	signoff sim signoff/long.toml tm_column -j $(JOBS) --out build/tm-column
+	signoff sim long/long.toml tm_column -j $(JOBS) --out build/tm-column
 
 # ---------------------------------------------------------------------------
 # Datasheet plots from named runs

@@ -519,7 +519,7 @@ running every configuration in CI; the table says so in each of those rows.
        recorded cells, and the reason no longer starts with 'tool:'.
      - The sign-off run, which reports the row as unmet and out of reach.
    * - 21
-     - CI leaves signoff/long.toml, with model_agreement, to make targets.
+     - CI leaves long/long.toml, with model_agreement, to make targets.
      - High
      - Covered by the next step's work, which runs every configuration in CI.
      - Next step.

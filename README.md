@@ -126,12 +126,12 @@ record, each line over 60 values (30 samples, two ports).
 | ff | -9 to -8 | 2.83 mV | 0.70 mV | 4.33 mV | 1.27 mV | 27 |
 
 `make tm-column` runs the column search of the tm_column bench at sf over four mismatch samples,
-from `signoff/long.toml` (CI runs it at ss). On commit ac5408b (2026-12-27, extracted colrd) every
+from `long/long.toml` (CI runs it at ss). On commit ac5408b (2026-12-27, extracted colrd) every
 one of the eight amplifiers read from rest within -1.64 to +1.18 mV with its searched code held,
 against +-4 mV, in 1,424 core-seconds for the four runs.
 
 `make tm-search` runs the co-simulated test-mode search on the whole macro at tt, ss and ff from
-`signoff/long.toml`. On commit ac5408b (2026-12-27) it passed every check at each corner (1,140
+`long/long.toml`. On commit ac5408b (2026-12-27) it passed every check at each corner (1,140
 each), with the codes read back for amplifiers 15 and 31 at 0 and +1, the trim bench's nominal
 codes, in 3,032 core-seconds for the three runs with other runs beside them.
 
@@ -348,7 +348,8 @@ search (about 1,000 a run, three runs), the carry record and the crossings run o
 | `model/` | The real-number SystemVerilog model of the macro |
 | `flow/` | The trim logic's flow: the script, its configuration, constraints and flow steps |
 | `fiedux/` | Measurements in Python (read SNM, wrong-bit count, the logic bench's runner, the model bench) |
-| `signoff/` | Sign-off configurations (`fiedux.toml`, `colrd.toml`, and `long.toml` for the benches outside CI), the locked limits and the pending list |
+| `signoff/` | Sign-off configurations that CI runs (`fiedux.toml`, `colrd.toml`), the locked limits and the pending list |
+| `long/` | Configuration of the benches too long for CI (`long.toml`), run by make targets |
 | `crossings/` | Configuration of the crossings of the ranges, run outside CI |
 | `carry/` | Configuration of the trim steps at the largest carries over mismatch, run outside CI |
 | `doc/` | Datasheet with its plots and their scripts (`plots/`), design review table, the design failures met, the records of the leakage row's three attempts (`records/`) and the layout picture |

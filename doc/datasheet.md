@@ -225,7 +225,7 @@ model in Icarus. The table gives its run at every corner with two mismatch sampl
 The columns give, per port (A / B), clock to sense enable, clock fall to sense-enable fall, the
 resolution fit of port A (t_100 / tau), the latch, selector and driver, the read split at sense
 enable, the trim step, and the reads of port A and port B (model / transistors), all in ns or mV,
-from `make model` (signoff/long.toml, extracted colrd, every other block from its schematic) on the
+from `make model` (long/long.toml, extracted colrd, every other block from its schematic) on the
 column with bitline capacitors at commit 80b308d. The model bench was not run on the column of
 this datasheet's other sections.
 
