@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 GENERATED = ["spice/array.spice", "spice/fiedux.spice", "spice/critpath.spice", "benches/rw.sp", "benches/rw.expect",
              "benches/march.sp", "benches/march.expect", "benches/power.sp", "benches/leak.sp", "benches/tm.sp",
-             "benches/tm.expect", "benches/tm_column.sp", "benches/access.sp", "benches/column_load.spice"]
+             "benches/tm.expect", "benches/tm_column.sp", "benches/tm_residue.sp", "benches/access.sp", "benches/column_load.spice"]
 GENERATORS = ["spice/gen_array.py", "spice/gen_fiedux.py", "benches/gen_benches.py"]
 
 
@@ -136,3 +136,31 @@ def test_trim_pins_follow_the_register_map():
     assert gen_benches.trim_pin(79) == "tra15_4"
     assert gen_benches.trim_pin(80) == "trb0_0"
     assert gen_benches.trim_pin(159) == "trb15_4"
+
+
+# ---------------------------------------------------------------------------
+# Test-mode residue deck
+# ---------------------------------------------------------------------------
+def pwl_level(text, time_ns):
+    """Level of a PWL source at a time after its last step before that time, as 0 or 1."""
+    words = text[text.index("pwl(") + 4:text.rindex(")")].split()
+    level = None
+    for when, value in zip(words[::2], words[1::2]):
+        if float(when.rstrip("n")) <= time_ns:
+            level = 0 if value == "0" else 1
+    return level
+
+
+def test_residue_deck_applies_each_trial_code_before_its_firings():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import gen_benches
+
+    deck = (ROOT / "benches/tm_residue.sp").read_text().splitlines()
+    rises, codes = gen_benches.residue_edges()
+    assert codes[:3] == [0, 0, 0] and codes[3:5] == [8, 8] and codes[-4:] == [-8, -8, 0, 0]
+    for port in "ab":
+        sources = {bit: next(line for line in deck if line.startswith(f"vtr{port}{bit} ")) for bit in range(5)}
+        for rise, code in zip(rises, codes):
+            bits = [pwl_level(sources[bit], rise - 0.5) for bit in range(5)]
+            found = sum(bit << index for index, bit in enumerate(bits[:4])) - 16 * bits[4]
+            assert found == code, f"port {port} fires at {rise} ns on code {found}, not {code}"
