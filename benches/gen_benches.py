@@ -365,8 +365,10 @@ RECHARGE_MV = 20           # every bitline this close to VDDARRAY at each rising
 
 
 # The test-mode CLKB is slower than a read's, because near its threshold an amplifier at ss needs
-# about 3.4 ns after the rising edge to decide.
-TEST_PERIOD_NS = 6.0
+# about 3.4 ns after the rising edge to decide. Its low phase is 4.0 ns, because in test mode each
+# firing follows the last: with 2.0 ns the bitlines and the first stage kept about 1.2 mV of the last
+# decision at the next sense enable at ss (tm_residue), and with 3.0 ns or more 0.02 mV or less.
+TEST_PERIOD_NS = 8.0
 TEST_HIGH_NS = 4.0
 SEARCH_CYCLES = 11         # from the start write to the final codes
 READ_ACCESS_NS = 3.5       # DOUTB strobe after the rising edge, the read access limit

@@ -397,7 +397,7 @@ which is not built yet, and are covered by the next step's logic work.
      - access at every corner (README, section 2.1) and at every crossing (README, section 3).
 
 7. Review of the Test-Mode Logic, the Model Bench and the Second Fault
-=====================================================================
+======================================================================
 
 The changes of this step to the plan were reviewed by a reviewer who read only the specification,
 the plan and a list of the changes: the test-mode clock, the logic's timing constraints, the output
@@ -762,3 +762,24 @@ ran its own ngspice decks on the schematic. The table gives each case that it sh
      - High
      - The input inverters of bits 3 and 4 and their complements are 0.6/1.2 um.
      - tm at every corner.
+
+13. Residue at the Test Clock
+=============================
+
+One case was found by a search on transistors at ss over eight mismatch samples, not by a reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 41
+     - At ss the 2.0 ns test-clock low phase leaves about 1.2 mV of the last decision on the
+       bitlines at the next sense enable.
+     - High
+     - Minimum test clock 8.0 ns, 4.0 ns low.
+     - tm_residue at ss and sf; tm_column at ss.

@@ -1,6 +1,10 @@
 # ---------------------------------------------------------------------------
 # constraint.sdc : test-mode timing of the trim logic
 # ---------------------------------------------------------------------------
+# The minimum test clock is 8.0 ns, 4.0 ns high and 4.0 ns low. The logic is timed with the low phase
+# 2.0 ns shorter: with the high phase and every input and output delay counted from the edges as
+# below, a longer low phase only adds time to the paths that start or end at a falling edge, so the
+# slack found here holds at the minimum test clock.
 set period 6.0
 
 # ---------------------------------------------------------------------------

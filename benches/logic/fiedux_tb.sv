@@ -12,8 +12,8 @@ module fiedux_tb;
     localparam real LEAD        = 1.0;     // ns, pins set before each rising edge
     localparam real NORMAL_HIGH = 2.0;     // ns, 4.0 ns period on both ports
     localparam real NORMAL_LOW  = 2.0;
-    localparam real TEST_HIGH   = 4.0;     // ns, test-mode CLKB, 6.0 ns period
-    localparam real TEST_LOW    = 2.0;
+    localparam real TEST_HIGH   = 4.0;     // ns, test-mode CLKB, 8.0 ns period
+    localparam real TEST_LOW    = 4.0;
     localparam real STROBE      = 3.0;     // ns after the edge, DOUTB read in TM
     localparam real TOLERANCE   = 0.001;   // ns, access time against the equation
 
@@ -165,7 +165,7 @@ module fiedux_tb;
     endtask
 
     // ---------------------------------------------------------------------------
-    // Test-mode cycle, CLKB at 6.0 ns
+    // Test-mode cycle, CLKB at 8.0 ns
     // ---------------------------------------------------------------------------
     realtime      test_rise;
     logic [15:0]  strobe_a, strobe_b, late_a, late_b;

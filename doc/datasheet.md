@@ -91,18 +91,25 @@ At ss an amplifier near its threshold needs about 3.4 ns after the rising edge t
 test mode needs a longer CLKB high phase than the 250 MHz of normal operation.
 
 The amplifiers fire on every CLKB cycle in TM, so each trial decides right after the last one, with
-only the low phase between them. The amplifier's reset pulls the input pair's sources to VDD, which
-clears the last decision within the 2.0 ns low phase. The tm_column bench runs the logic's search on
-one column at this clock and then reads each held code's threshold from rest with TM low. In the
-sign-off run at ss every amplifier of four mismatch samples lies within -1.95 to +0.83 mV, and
-`make tm-column` on commit ac5408b, before the input inverters of trim bits 3 and 4 were made
-smaller, gave -1.64 to +1.18 mV at sf (both extracted colrd).
+only the low phase between them, and the low phase must bring the first stage and the bitlines back
+to rest. Sense enable falls about 0.75 ns after CLKB at ss, and the reset and precharge then have
+the rest of the low phase. The tm_residue bench fires one column's amplifiers on nominal devices
+with the codes stepped as a search steps them, and prints the bitline split at the amplifier pins at
+each sense enable less the split of a firing from rest. With a 2.0 ns low phase at ss it carried
+1.16 mV of the last decision into the next trial, which moved searches near their threshold by a
+code or two; with 3.0 ns it carried 0.012 mV, and at this clock 0.016 mV at ss and 0.012 mV at sf
+(`signoff sim`, extracted colrd), against the 0.3 mV of its row.
+
+The tm_column bench runs the logic's search on one column at this clock and then reads each held
+code's threshold from rest with TM low. In `signoff sim signoff/fiedux.toml tm_column --corner ss,sf
+--samples 8` (extracted colrd) every amplifier of eight mismatch samples lies within -2.49 to
++1.35 mV at ss and -2.50 to +1.19 mV at sf, against +-4 mV.
 
 | Test-mode CLKB | Value |
 |---|---|
-| Period | 6.0 ns min |
+| Period | 8.0 ns min |
 | High time | 4.0 ns min |
-| Low time | 2.0 ns min |
+| Low time | 4.0 ns min |
 | Search length | 11 cycles |
 
 ### 4.3 Register Map
@@ -136,12 +143,19 @@ cells toggle. The code register changes only after a falling edge, while the amp
 reset. The trim word and its select follow the read address taken at the rising edge.
 
 The logic was taken through the kit's stock OpenROAD flow (`flow/run.py`, the flow bench of the
-sign-off) with the constraints of the table below. Pin inputs are timed from the CLKB pin.
+sign-off) with the constraints of the table below. Pin inputs are timed from the CLKB pin. The
+flow's clock has the test clock's 4.0 ns high phase and a low phase 2.0 ns shorter; with every
+delay counted from the edges as the table gives, a longer low phase only lengthens the paths that
+start or end at a falling edge, so its slack holds at the 8.0 ns test clock.
+The routed result of the flow bench, timed again by `flow/sta.tcl` with the period set to 8.0 ns (a
+run by hand on the flow bench's result), has the same worst slacks: +0.021 ns setup and +0.014 ns
+hold at the slow corner, +0.127 and +0.061 ns at the fast corner, because the worst paths are the
+pin paths, whose window is counted from the next rising edge.
 
 | Constraint | Value |
 |---|---|
-| CLKB | 6.0 ns, high 4.0 ns, propagated |
-| Port B pins, min and max input delay | 0.1 ns and 5.8 ns |
+| CLKB | 6.0 ns, high 4.0 ns, propagated (the low phase 2.0 ns shorter than the minimum test clock's) |
+| Port B pins, min and max input delay | 0.1 ns, and 0.2 ns before the next rising edge |
 | Decisions, min and max input delay | 0.5 ns and 3.4 ns |
 | Code outputs, output delay | 0.2 ns before the next rising edge |
 | Trim word and select | valid 3.0 ns after the rising edge |

@@ -683,3 +683,37 @@ Four faults came up on the way.
 With the decode, 65 fingers and the smaller input inverters, the clean-clone run at commit 1f40388
 left every trimmed amplifier within -2.72 to +1.59 mV at ss, -1.78 to +1.22 mV at tt and -1.78 to
 +1.41 mV at ff, tm_column at ss within -1.95 to +0.83 mV, and test_mode at 0 at every corner.
+
+## 39. Residue at the Test Clock's Low Phase
+
+A search on transistors at ss over eight mismatch samples (extracted colrd, the logic
+co-simulated, the 6.0 ns test clock with 2.0 ns low) left port B of one sample at -4.12 mV from
+rest against +-4 mV: its trials at +8, +4, +2 and +1 all decided 0. That run drew its samples
+from other seeds than the sign-off's and was not repeated here. The reset of sp and sn
+(section 37) had cut what a decision leaves, but not enough for a 2.0 ns low phase at ss. Sense
+enable falls about 0.75 ns after CLKB there (the model bench's t_sae_fall), so the reset of fn and
+fp and the precharge of the bitlines had about 1.25 ns, and at the next sense enable the bitlines
+and the first stage still leaned towards the last decision and the last code change. The search's
+last trials sit within a few millivolts of the threshold, so a millivolt carried over moved the
+code found by one or two. tm_column at ss with four samples did not show it, because none of their
+searches ended on a trial within the carried split, and the trim bench starts every trial from an
+operating point.
+
+The tm_residue bench now shows it on nominal devices. One column fires at the test clock with TM
+high while the codes step 0, +8, +1, 0, -1, -8, 0, two cycles each as a search steps them, and the
+bench prints the split at the amplifier pins at each sense enable less the split of the first
+firing, which is from rest. At the 6.0 ns clock it printed 1.16 mV at ss (port A -0.86 mV after the
+step from +1 to 0, against +0.30 mV from rest) and 0.08 mV at sf; on copies of the ss deck with a
+longer low phase it printed 0.012 mV at 3.0 ns, 0.016 mV at 4.0, 6.0 and 8.0 ns.
+
+The fix is in the test clock: its minimum is now 8.0 ns, 4.0 ns high and 4.0 ns low, which keeps
+the high phase that an amplifier at ss needs to decide near its threshold and doubles the low phase.
+A search lasts 11 cycles, 88 ns in place of 66 ns. The circuit is unchanged. tm_residue now prints
+0.016 mV at ss and 0.012 mV at sf against its row's 0.3 mV, and `signoff sim signoff/fiedux.toml
+tm_column --corner ss,sf --samples 8` left every amplifier within -2.49 to +1.35 mV at ss and
+-2.50 to +1.19 mV at sf (extracted colrd). Those eight samples were not run at the 6.0 ns clock.
+Run with the period at 8.0 ns, the trim logic's flow placed and routed the logic anew and missed
+its slow-corner slack by 0.004 ns, so the flow keeps its 6.0 ns clock with the same 4.0 ns high
+phase, which bounds every path of the slower clock; the routed result timed at 8.0 ns has the same
+worst slacks (datasheet, section 4.4).
+
