@@ -766,8 +766,6 @@ ran its own ngspice decks on the schematic. The table gives each case that it sh
 13. Residue at the Test Clock
 =============================
 
-One case was found by a search on transistors at ss over eight mismatch samples, not by a reviewer.
-
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28

@@ -51,12 +51,12 @@ buffers, and the co-simulated test-mode search (section 2) drives them from the 
 
 Every figure in the table below was printed by one run, except the rows that section 2.1 gives:
 `.ci/run` (pytest, the drawing and its extraction, then `signoff run` on `signoff/fiedux.toml` and
-on `signoff/colrd.toml`) on a clean clone of commit 1f40388 with an empty HOME, on 2026-12-27. It
+on `signoff/colrd.toml`) on a clean clone of commit faeca17 with an empty HOME, on 2026-12-27. It
 exited 0. `signoff/fiedux.toml` ended SIGNOFF OPEN, which is not a sign-off: only SIGNOFF PASS is
 signed off, and OPEN means that every row that missed is listed, with its reason, in
 `signoff/pending`. `signoff/colrd.toml`, the drawn column alone, ended SIGNOFF PASS. The four
 planted faults (three in `signoff/fiedux.toml`, one in `signoff/colrd.toml`) were caught. The
-commits after 1f40388 change only documents and the pending list's reasons.
+commits after faeca17 change only documents and the pending list's reasons.
 
 In every bench that holds colrd, colrd is simulated from the extraction of its drawing (capacitance
 only, its fingers regrouped as the schematic's devices), and every other block from its SPICE
@@ -76,8 +76,9 @@ figure is from the schematic. Worst is the worst corner or sample of the row.
 | read_snm (snm: mean minus 3 sigma, 30 samples) | 60 mV min | fs | schematic | 87.0 mV | met |
 | array_leakage (leak: per bit, idle) | 1.5 nA max | ff | extracted colrd | 3.19 nA | pending, out of reach with the 8T cell |
 | power (power: A writes, B reads) | 2.5 mW max | tt | extracted colrd | 3.21 mW, with the logic's five clock gates (section 2.3) | pending |
-| test_mode (tm, the project's own row: wrong samples) | 0 | tt ss ff fs sf | extracted colrd | 0 | met |
-| offset_tm_search (tm_column, the project's own row: 4 samples, both ports, searched by the logic at the test clock, read from rest) | +-4 mV | ss | extracted colrd | -1.95 mV (ss sample 2); -1.95 to +0.83 | met |
+| test_mode (tm, the project's own row: wrong samples, CLKB at the read clock's 4.0 ns, with codes +15 and -16) | 0 | tt ss ff fs sf | extracted colrd | 0 | met |
+| offset_tm_search (tm_column, the project's own row: 4 samples, both ports, searched by the logic at the 8.0 ns test clock, read from rest) | +-4 mV | ss | extracted colrd | +1.35 mV (ss sample 4); -0.97 to +1.35 | met |
+| test_mode_residue (tm_residue, the project's own row: split at the pins carried into the next test-mode firing, codes stepped as a search steps them, nominal devices) | 0.3 mV max | ss sf | extracted colrd | 0.016 mV (ss); sf 0.012 | met |
 | colrd_trim_step (colrd.toml: largest step, both ports) | 3.0 mV max | tt, ss wcs, ff bcs | extracted colrd | 2.94 mV (ff, port B); tt 2.73, ss 2.74 | met |
 | model_agreement (model: model against transistors) | 10 % max | all, 2 samples | extracted colrd | not measured in CI; 5.40 % in make model on the column with bitline capacitors (section 2.1) | pending |
 | logic_bench (logic: failed checks of 396) | 0 | tt | RTL and model | 0 | met |
@@ -100,10 +101,10 @@ and a minimum pull-down already pass 1.77 nA at ff, and the neutralisers' gate c
 
 ### 2.1 Benches Outside CI
 
-Four benches do not fit in CI's time (section 6) and run by make targets. `make carry`,
-`make tm-column` and `make tm-search` below ran on commit ac5408b, the circuit of section 2's run
-before the input inverters of trim bits 3 and 4 were made smaller (commit 1f40388, Fiedux Design
-Failures, section 38); they were not run again after that change.
+Four benches do not fit in CI's time (section 6) and run by make targets. `make carry` below ran
+on commit ac5408b, the circuit before the input inverters of trim bits 3 and 4 were made smaller
+(commit 1f40388, Fiedux Design Failures, section 38), and was not run again after that change. The
+column search and `make tm-search` below ran on the current circuit at the 8.0 ns test clock.
 
 `make carry` runs `carry/carry.toml`, the steps from trim code -1 to 0, +7 to +8 and -9 to -8 on both
 ports over 30 mismatch samples at tt, ss and ff, against the specification's 3.0 mV for the largest
@@ -126,14 +127,19 @@ record, each line over 60 values (30 samples, two ports).
 | ff | -9 to -8 | 2.83 mV | 0.70 mV | 4.33 mV | 1.27 mV | 27 |
 
 `make tm-column` runs the column search of the tm_column bench at sf over four mismatch samples,
-from `long/long.toml` (CI runs it at ss). On commit ac5408b (2026-12-27, extracted colrd) every
-one of the eight amplifiers read from rest within -1.64 to +1.18 mV with its searched code held,
-against +-4 mV, in 1,424 core-seconds for the four runs.
+from `long/long.toml` (CI runs it at ss over four). At the 8.0 ns test clock the same bench ran at
+ss and sf over eight samples each, `signoff sim signoff/fiedux.toml tm_column --corner ss,sf
+--samples 8`, on the circuit and decks of commit faeca17 (2026-12-27, extracted colrd): every one of
+the 32 amplifiers read from rest within -2.49 to +1.35 mV at ss and -2.50 to +1.19 mV at sf with its
+searched code held, against +-4 mV. Its samples 1 to 4 at sf gave -1.64 to +1.18 mV, the range that
+`make tm-column` printed on commit ac5408b at the 6.0 ns clock. The ss runs took 247 to 275 s each,
+with up to seven other runs beside them.
 
 `make tm-search` runs the co-simulated test-mode search on the whole macro at tt, ss and ff from
-`long/long.toml`. On commit ac5408b (2026-12-27) it passed every check at each corner (1,140
-each), with the codes read back for amplifiers 15 and 31 at 0 and +1, the trim bench's nominal
-codes, in 3,032 core-seconds for the three runs with other runs beside them.
+`long/long.toml`. At the 8.0 ns test clock, on the circuit and decks of commit faeca17 (2026-12-27),
+it passed every check at each corner (1,140 each), with the codes read back for amplifiers 15 and 31
+at 0 and +1, the trim bench's nominal codes, in 2,283 core-seconds for the three runs, which ran
+with nothing else beside them.
 
 `make model` runs the model bench from the same configuration. It was last run on the column with
 bitline capacitors (commit 80b308d) and not since, so its row stays on the pending list with those
@@ -307,7 +313,7 @@ runs the named runs of the datasheet's plots and draws them. The targets outside
 The generated decks (whole macro and access) run at reltol 1e-3, and the trim benches at the
 configuration's 1e-4, each on one ngspice thread. The trim benches start each operating point with
 gmin stepping (noopiter), because the plain Newton iterations always failed there. The table
-gives each bench's runs and run time in the clean-clone `.ci/run` of section 2, at commit 1f40388,
+gives each bench's runs and run time in the clean-clone `.ci/run` of section 2, at commit faeca17,
 with nothing else on the machine, together with the rw run at tt of the same run, the yardstick by
 which runs on different machines compare. Run times are taken from the times of each run's files,
 and each run is one single-threaded process, so they stand for its core-seconds, except the flow,
@@ -315,39 +321,40 @@ which runs on two threads and prints its own core-seconds.
 
 | Configuration | Bench | Runs | Run time (s) |
 |---|---|---|---|
-| fiedux | rw | 6 | 5,704 (1,041 at tt) |
-| fiedux | march | 1 | 2,909 |
-| fiedux | access (8 cycles) | 5 | 3,580 |
-| fiedux | trim | 90 | 8,804 |
-| fiedux | trimdac | 5 | 3,309 |
-| fiedux | tm | 5 | 2,366 |
-| fiedux | tm_column | 4 | 1,780 |
-| fiedux | power, leak, snm, cellread | 33 | 662 |
-| fiedux | flow (two threads) | 1 | 568 core-seconds |
+| fiedux | rw | 6 | 3,540 (640 at tt) |
+| fiedux | march | 1 | 1,871 |
+| fiedux | access (8 cycles) | 5 | 2,236 |
+| fiedux | trim | 90 | 5,258 |
+| fiedux | trimdac | 5 | 2,094 |
+| fiedux | tm | 5 | 1,495 |
+| fiedux | tm_column | 4 | 1,072 |
+| fiedux | tm_residue | 2 | 312 |
+| fiedux | power, leak, snm, cellread | 33 | 439 |
+| fiedux | flow (two threads) | 1 | 371 core-seconds |
 | fiedux | logic | 1 | under 1 |
-| colrd | trimdac | 3 | 805 |
+| colrd | trimdac | 3 | 1,141 |
 | both | DRC, LVS, extraction and the four faults | | about 35 |
 
-That run of `.ci/run` took 77 minutes 54 seconds on 8 cores and 31,505 core-seconds of CPU (user and system
-time, as `/usr/bin/time` printed it), more than twice the 14,000 core-seconds that a two-core machine allows,
-and CI's aim of 30 minutes is missed too. The rw run at tt took 1,041 s, against 607 s in the
-clean-clone run at cc89517 and 875 s in the run at ac5408b of this step, on the same machine; the
-decoded trim adds about 2,200 devices to the whole macro's deck, and how much of the rise is the
-machine and how much the deck was not measured apart. `signoff/pending` keeps ci-time-aim open with
-these figures. The model bench (about 350 core-seconds a run, ten runs), the co-simulated test-mode
-search (about 1,000 a run, three runs), the carry record and the crossings run outside CI, by
-`make model`, `make tm-search`, `make carry` and `make crossings` (section 2.1).
+That run of `.ci/run` took 47 minutes 41 seconds on 8 cores and 19,749 core-seconds of CPU (user and
+system time, as `/usr/bin/time` printed it), more than the 14,000 core-seconds that a two-core
+machine allows, and CI's aim of 30 minutes is missed too. The rw run at tt took 640 s, against
+1,041 s in the clean-clone run at 1f40388 on the same circuit and 607 s in the run at cc89517. By
+that yardstick this run went 1.63 times faster than the run at 1f40388, and that run's 31,505
+core-seconds over 1.63 are about 19,330, so most of the difference between the two runs is the
+machine's; tm_residue adds 312. `signoff/pending` keeps ci-time-aim open with these figures. The model bench (about 350 core-seconds a run, ten runs), the
+co-simulated test-mode search (about 760 a run, three runs), the carry record and the crossings run
+outside CI, by `make model`, `make tm-search`, `make carry` and `make crossings` (section 2.1).
 
 ## 7. Contents
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One block a file. `array.spice`, `fiedux.spice` and `critpath.spice` are typed out by `gen_array.py` and `gen_fiedux.py`. `colrd_layout.py` draws colrd, and `merge_fingers.py` merges the parallel fingers of its extracted netlist |
-| `benches/` | ngspice decks. The whole-macro decks and `access.sp` are typed out by `gen_benches.py`, the model bench's decks by `gen_model.py`, and `column_load.spice`, the trim benches' bitline load, by `spice/gen_array.py`. `logic/` holds the logic bench, `model_tb.sv` the model's side of the model bench and `tm_logic.sv` the co-simulation's wrapper of the logic |
+| `benches/` | ngspice decks. The whole-macro decks, `access.sp` and the column test-mode decks (`tm_column.sp`, `tm_residue.sp`) are typed out by `gen_benches.py`, the model bench's decks by `gen_model.py`, and `column_load.spice`, the trim benches' bitline load, by `spice/gen_array.py`. `logic/` holds the logic bench, `model_tb.sv` the model's side of the model bench and `tm_logic.sv` the co-simulation's wrapper of the logic |
 | `rtl/` | The test-mode trim logic, synthesisable SystemVerilog |
 | `model/` | The real-number SystemVerilog model of the macro |
 | `flow/` | The trim logic's flow: the script, its configuration, constraints and flow steps |
-| `fiedux/` | Measurements in Python (read SNM, wrong-bit count, the logic bench's runner, the model bench) |
+| `fiedux/` | Measurements in Python (read SNM, wrong-bit count, the column search's thresholds, the test-mode residue, the logic bench's runner, the model bench) |
 | `signoff/` | Sign-off configurations that CI runs (`fiedux.toml`, `colrd.toml`), the locked limits and the pending list |
 | `long/` | Configuration of the benches too long for CI (`long.toml`), run by make targets |
 | `crossings/` | Configuration of the crossings of the ranges, run outside CI |

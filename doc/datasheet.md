@@ -49,7 +49,7 @@ of the row that the other port writes in the same cycle returns undefined data i
 the written data from the next cycle on.
 
 The timing below is the specification's, with the figures of the clean-clone sign-off run at
-commit 1f40388 (extracted colrd, every corner).
+commit faeca17 (extracted colrd, every corner).
 
 | Parameter | Min | Max | Figure (run, view) |
 |---|---|---|---|
@@ -92,18 +92,18 @@ test mode needs a longer CLKB high phase than the 250 MHz of normal operation.
 
 The amplifiers fire on every CLKB cycle in TM, so each trial decides right after the last one, with
 only the low phase between them, and the low phase must bring the first stage and the bitlines back
-to rest. Sense enable falls about 0.75 ns after CLKB at ss, and the reset and precharge then have
-the rest of the low phase. The tm_residue bench fires one column's amplifiers on nominal devices
-with the codes stepped as a search steps them, and prints the bitline split at the amplifier pins at
-each sense enable less the split of a firing from rest. With a 2.0 ns low phase at ss it carried
-1.16 mV of the last decision into the next trial, which moved searches near their threshold by a
-code or two; with 3.0 ns it carried 0.012 mV, and at this clock 0.016 mV at ss and 0.012 mV at sf
-(`signoff sim`, extracted colrd), against the 0.3 mV of its row.
+to rest. Sense enable falls about 0.75 ns after CLKB at ss (t_sae_fall, section 6), and the reset
+and precharge have the rest of the low phase. The tm_residue bench fires one column's amplifiers on
+nominal devices with the codes stepped as a search steps them, and prints the bitline split at the
+amplifier pins at each sense enable less the split of a firing from rest. At this clock it prints
+0.016 mV at ss and 0.012 mV at sf (clean-clone sign-off run at commit faeca17, extracted colrd),
+against its row's 0.3 mV, a tenth of the trim step; with a 2.0 ns low phase (commit 05538d8) it printed
+1.16 mV at ss.
 
 The tm_column bench runs the logic's search on one column at this clock and then reads each held
 code's threshold from rest with TM low. In `signoff sim signoff/fiedux.toml tm_column --corner ss,sf
---samples 8` (extracted colrd) every amplifier of eight mismatch samples lies within -2.49 to
-+1.35 mV at ss and -2.50 to +1.19 mV at sf, against +-4 mV.
+--samples 8` on the circuit and decks of commit faeca17 (extracted colrd) every amplifier of eight
+mismatch samples lies within -2.49 to +1.35 mV at ss and -2.50 to +1.19 mV at sf, against +-4 mV.
 
 | Test-mode CLKB | Value |
 |---|---|
@@ -181,7 +181,7 @@ test that fails on any unknown output. All pass.
 ## 5. Electrical Characteristics
 
 The table gives each row of the specification at each corner of the clean-clone sign-off run at
-commit 1f40388 (`.ci/run`, extracted colrd, every other block from its schematic). The corners are
+commit faeca17 (`.ci/run`, extracted colrd, every other block from its schematic). The corners are
 tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 85 C), fs and sf (1.08 V, 85 C).
 
 | Parameter | Limit | tt | ss | ff | fs | sf |
@@ -284,7 +284,7 @@ The table lists every row or part that is not met, with its reason.
 | Trim range on the per-finger netlist | +28.8 and -30.9 mV at fs against 32 mV | Every trim figure comes from the extraction with its fingers regrouped, which gives a many-finger device less gate charge (a run by hand of trimdac on Magic's per-finger netlist) |
 | Column pitch | 30.00 um against the cell's 5.0 um | The array is not drawn |
 | Model agreement | met in 9 of 10 runs outside CI, on the column with bitline capacitors | A model run takes 320 to 400 core-seconds, and CI's time does not hold its ten runs; not run since |
-| Test-mode search with the logic on the whole macro | met at tt, ss and ff outside CI (make tm-search) | A run takes about 1,000 core-seconds, so CI runs the logic's search on one column (tm_column) and its tm bench drives the macro's trim inputs from bench buffers |
+| Test-mode search with the logic on the whole macro | met at tt, ss and ff outside CI (make tm-search, 8.0 ns test clock) | A run takes about 760 core-seconds, so CI runs the logic's search on one column (tm_column) and its tm bench drives the macro's trim inputs from bench buffers |
 | Trim logic's code outputs | no minimum delay set | The flow does not yet check that a code changes only after sense enable has fallen |
 | DOUT at power-up | undefined | The output latches are set only by a port's amplifiers, so DOUT is defined from a port's first read or, in TM, from the first CLKB cycle |
 
