@@ -688,8 +688,9 @@ left every trimmed amplifier within -2.72 to +1.59 mV at ss, -1.78 to +1.22 mV a
 
 A search on transistors at ss over eight mismatch samples (extracted colrd, the logic
 co-simulated, the 6.0 ns test clock with 2.0 ns low) left port B of one sample at -4.12 mV from
-rest against +-4 mV: its trials at +8, +4, +2 and +1 all decided 0. That run drew its samples
-from other seeds than the sign-off's and was not repeated here. The reset of sp and sn
+rest against +-4 mV: its trials at +8, +4, +2 and +1 all decided 0. That run was not repeated
+here, and its samples are not the sign-off's: there, sample 2's worst amplifier read -1.95 mV at
+the 6.0 ns clock (clean-clone run at commit 1f40388). The reset of sp and sn
 (section 37) had cut what a decision leaves, but not enough for a 2.0 ns low phase at ss. Sense
 enable falls about 0.75 ns after CLKB there (the model bench's t_sae_fall), so the reset of fn and
 fp and the precharge of the bitlines had about 1.25 ns, and at the next sense enable the bitlines
