@@ -13,14 +13,14 @@ carries over is its value less firing 0's. Printed, in mV:
     first_stage_mv      the largest magnitude of the carried fn - fp over both ports
 """
 
-import math
 import os
 import re
 import sys
 from pathlib import Path
 
+from fiedux.measures import read_measures
+
 PORTS = "ab"
-VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)", re.I)
 FIRING = re.compile(r"^(split|first)_([ab])_(\d+)$")
 
 
@@ -30,22 +30,7 @@ class ResidueError(Exception):
 
 def read_values(text):
     """{name: value} of every firing's 'name = number' line of an ngspice log."""
-    values = {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if not match or not FIRING.match(match[1].lower()):
-            continue
-        name = match[1].lower()
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise ResidueError(f"{match[1]} has no number: {line.strip()}") from None
-        if not math.isfinite(value):
-            raise ResidueError(f"{match[1]} is not finite")
-        if name in values:
-            raise ResidueError(f"{match[1]} is printed twice")
-        values[name] = value
-    return values
+    return read_measures(text, FIRING.match, ResidueError)
 
 
 def firings(values, port, kind):

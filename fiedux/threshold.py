@@ -11,16 +11,16 @@ highest split that decided 0 and the lowest that decided 1, less that split, and
 `offset_mv`, once for each port. A decision between 20 and 80 % of vdd at its sample is left out.
 """
 
-import math
 import os
 import re
 import sys
 from pathlib import Path
 
+from fiedux.measures import read_measures
+
 PORTS = "ab"
 TRIM_BITS = 5
 HIGH, LOW = 0.8, 0.2
-VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)", re.I)
 READ = re.compile(r"^(split|q)_([ab])_(\d+)$")
 
 
@@ -30,24 +30,7 @@ class ThresholdError(Exception):
 
 def read_values(text):
     """{name: value} of every 'name = number' line of an ngspice log."""
-    values = {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if not match:
-            continue
-        name = match[1].lower()
-        if not (READ.match(name) or name.startswith("level_tr")):
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise ThresholdError(f"{match[1]} has no number: {line.strip()}") from None
-        if not math.isfinite(value):
-            raise ThresholdError(f"{match[1]} is not finite")
-        if name in values:
-            raise ThresholdError(f"{match[1]} is printed twice")
-        values[name] = value
-    return values
+    return read_measures(text, lambda name: READ.match(name) or name.startswith("level_tr"), ThresholdError)
 
 
 def reads(values, port):
