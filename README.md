@@ -51,12 +51,12 @@ buffers, and the co-simulated test-mode search (section 2) drives them from the 
 
 Every figure in the table below was printed by one run, except the rows that section 2.1 gives:
 `.ci/run` (pytest, the drawing and its extraction, then `signoff run` on `signoff/fiedux.toml` and
-on `signoff/colrd.toml`) on a clean clone of commit faeca17 with an empty HOME, on 2026-12-27. It
+on `signoff/colrd.toml`) on a clean clone of commit 249f12c with an empty HOME, on 2026-12-27. It
 exited 0. `signoff/fiedux.toml` ended SIGNOFF OPEN, which is not a sign-off: only SIGNOFF PASS is
 signed off, and OPEN means that every row that missed is listed, with its reason, in
 `signoff/pending`. `signoff/colrd.toml`, the drawn column alone, ended SIGNOFF PASS. The four
 planted faults (three in `signoff/fiedux.toml`, one in `signoff/colrd.toml`) were caught. The
-commits after faeca17 change only documents and the pending list's reasons.
+commits after 249f12c change only documents and the pending list's reasons.
 
 In every bench that holds colrd, colrd is simulated from the extraction of its drawing (capacitance
 only, its fingers regrouped as the schematic's devices), and every other block from its SPICE
@@ -129,11 +129,11 @@ record, each line over 60 values (30 samples, two ports).
 `make tm-column` runs the column search of the tm_column bench at sf over four mismatch samples,
 from `long/long.toml` (CI runs it at ss over four). At the 8.0 ns test clock the same bench ran at
 ss and sf over eight samples each, `signoff sim signoff/fiedux.toml tm_column --corner ss,sf
---samples 8`, on the circuit and decks of commit faeca17 (2026-12-27, extracted colrd): every one of
-the 32 amplifiers read from rest within -2.49 to +1.35 mV at ss and -2.50 to +1.19 mV at sf with its
-searched code held, against +-4 mV. Its samples 1 to 4 at sf gave -1.64 to +1.18 mV, the range that
-`make tm-column` printed on commit ac5408b at the 6.0 ns clock. The ss runs took 247 to 275 s each,
-with up to seven other runs beside them.
+--samples 8`, on the circuit and decks of commit faeca17, which commit 249f12c keeps byte for byte
+(2026-12-27, extracted colrd): every one of the 32 amplifiers read from rest within -2.49 to +1.35
+mV at ss and -2.50 to +1.19 mV at sf with its searched code held, against +-4 mV. Its samples 1 to 4
+at sf gave -1.64 to +1.18 mV, the range that `make tm-column` printed on commit ac5408b at the 6.0
+ns clock. The ss runs took 247 to 275 s each, with up to seven other runs beside them.
 
 `make tm-search` runs the co-simulated test-mode search on the whole macro at tt, ss and ff from
 `long/long.toml`. At the 8.0 ns test clock, on the circuit and decks of commit faeca17 (2026-12-27),
@@ -313,7 +313,7 @@ runs the named runs of the datasheet's plots and draws them. The targets outside
 The generated decks (whole macro and access) run at reltol 1e-3, and the trim benches at the
 configuration's 1e-4, each on one ngspice thread. The trim benches start each operating point with
 gmin stepping (noopiter), because the plain Newton iterations always failed there. The table
-gives each bench's runs and run time in the clean-clone `.ci/run` of section 2, at commit faeca17,
+gives each bench's runs and run time in the clean-clone `.ci/run` of section 2, at commit 249f12c,
 with nothing else on the machine, together with the rw run at tt of the same run, the yardstick by
 which runs on different machines compare. Run times are taken from the times of each run's files,
 and each run is one single-threaded process, so they stand for its core-seconds, except the flow,
@@ -321,29 +321,31 @@ which runs on two threads and prints its own core-seconds.
 
 | Configuration | Bench | Runs | Run time (s) |
 |---|---|---|---|
-| fiedux | rw | 6 | 3,540 (640 at tt) |
-| fiedux | march | 1 | 1,871 |
-| fiedux | access (8 cycles) | 5 | 2,236 |
-| fiedux | trim | 90 | 5,258 |
-| fiedux | trimdac | 5 | 2,094 |
-| fiedux | tm | 5 | 1,495 |
-| fiedux | tm_column | 4 | 1,072 |
-| fiedux | tm_residue | 2 | 312 |
-| fiedux | power, leak, snm, cellread | 33 | 439 |
-| fiedux | flow (two threads) | 1 | 371 core-seconds |
+| fiedux | rw | 6 | 3,804 (675 at tt) |
+| fiedux | march | 1 | 1,983 |
+| fiedux | access (8 cycles) | 5 | 2,379 |
+| fiedux | trim | 90 | 5,631 |
+| fiedux | trimdac | 5 | 2,382 |
+| fiedux | tm | 5 | 1,653 |
+| fiedux | tm_column | 4 | 1,322 |
+| fiedux | tm_residue | 2 | 444 |
+| fiedux | power, leak, snm, cellread | 33 | 499 |
+| fiedux | flow (two threads) | 1 | 421 core-seconds |
 | fiedux | logic | 1 | under 1 |
-| colrd | trimdac | 3 | 1,141 |
+| colrd | trimdac | 3 | 1,149 |
 | both | DRC, LVS, extraction and the four faults | | about 35 |
 
-That run of `.ci/run` took 47 minutes 41 seconds on 8 cores and 19,749 core-seconds of CPU (user and
-system time, as `/usr/bin/time` printed it), more than the 14,000 core-seconds that a two-core
-machine allows, and CI's aim of 30 minutes is missed too. The rw run at tt took 640 s, against
-1,041 s in the clean-clone run at 1f40388 on the same circuit and 607 s in the run at cc89517. By
-that yardstick this run went 1.63 times faster than the run at 1f40388, and that run's 31,505
-core-seconds over 1.63 are about 19,330, so most of the difference between the two runs is the
-machine's; tm_residue adds 312. `signoff/pending` keeps ci-time-aim open with these figures. The model bench (about 350 core-seconds a run, ten runs), the
-co-simulated test-mode search (about 760 a run, three runs), the carry record and the crossings run
-outside CI, by `make model`, `make tm-search`, `make carry` and `make crossings` (section 2.1).
+That run of `.ci/run` took 52 minutes 0 seconds on 8 cores and 21,577 core-seconds of CPU (user and
+system time, as `/usr/bin/time` printed it), and the rows of the table add up to about 21,670. That
+is more than the 14,000 core-seconds that a two-core machine allows and the 12,600 that CI aims at,
+and CI's aim of 30 minutes is missed too. The rw run at tt took 675 s, against 1,041 s in the
+clean-clone run at 1f40388 on the same circuit and 607 s in the run at cc89517. By that yardstick
+this run went 1.54 times faster than the run at 1f40388, and that run's 31,505 core-seconds over
+1.54 are about 20,430, so most of the difference between the two runs is the machine's; tm_residue
+adds 444. `signoff/pending` keeps ci-time-aim open with these figures. The model bench (about 350
+core-seconds a run, ten runs), the co-simulated test-mode search (about 760 a run, three runs), the
+carry record and the crossings run outside CI, by `make model`, `make tm-search`, `make carry` and
+`make crossings` (section 2.1).
 
 ## 7. Contents
 

@@ -49,7 +49,7 @@ of the row that the other port writes in the same cycle returns undefined data i
 the written data from the next cycle on.
 
 The timing below is the specification's, with the figures of the clean-clone sign-off run at
-commit faeca17 (extracted colrd, every corner).
+commit 249f12c (extracted colrd, every corner).
 
 | Parameter | Min | Max | Figure (run, view) |
 |---|---|---|---|
@@ -96,7 +96,7 @@ to rest. Sense enable falls about 0.75 ns after CLKB at ss (t_sae_fall, section 
 and precharge have the rest of the low phase. The tm_residue bench fires one column's amplifiers on
 nominal devices with the codes stepped as a search steps them, and prints the bitline split at the
 amplifier pins at each sense enable less the split of a firing from rest. At this clock it prints
-0.016 mV at ss and 0.012 mV at sf (clean-clone sign-off run at commit faeca17, extracted colrd),
+0.016 mV at ss and 0.012 mV at sf (clean-clone sign-off run at commit 249f12c, extracted colrd),
 against its row's 0.3 mV, a tenth of the trim step; with a 2.0 ns low phase (commit 05538d8) it printed
 1.16 mV at ss.
 
@@ -181,7 +181,7 @@ test that fails on any unknown output. All pass.
 ## 5. Electrical Characteristics
 
 The table gives each row of the specification at each corner of the clean-clone sign-off run at
-commit faeca17 (`.ci/run`, extracted colrd, every other block from its schematic). The corners are
+commit 249f12c (`.ci/run`, extracted colrd, every other block from its schematic). The corners are
 tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 85 C), fs and sf (1.08 V, 85 C).
 
 | Parameter | Limit | tt | ss | ff | fs | sf |
